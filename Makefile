@@ -1,0 +1,35 @@
+# azul-column build, simulation and checks
+
+CELLS := bias_mirror input_pair second_stage charge_comparator discharge_comparator
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIG := signoff/column_buffer_low.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+.PHONY: all netlist sim check test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem wants its user folder, and concurrent runs need the memory undo
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# settle bench at the typical corner
+sim: netlist
+	signoff sim $(CONFIG) settle --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# Function bench: far-end error and opposite-driver charge per line period.
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+TRAN_FILE = "function_tran.txt"
+DC_FILE = "function_dc.txt"
+TABLE_FILE = "function_lines.csv"
+TRAN_COLUMNS = ("time", "v(far)", "v(dac)", "i(vpull_up)", "i(vpull_down)")
+DC_COLUMNS = ("v-sweep", "v(out)")
+
+SAMPLE_BEFORE_END = 20e-9
+
+# The last sample prints rounded to the nearest ps or so, so a line may end up to 1 ns past it.
+END_TOLERANCE = 1e-9
+
+# Levels at the ends of the sweep can print a few nV outside it, so we accept 1 uV.
+LEVEL_TOLERANCE = 1e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+# Reading
+
+def read_columns(path, names):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.split() for line in handle]
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+
+    lines = [fields for fields in lines if fields]
+    if not lines:
+        raise BenchError(f"{path} is empty")
+
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BenchError(f"{path}: header lacks {' '.join(missing)}")
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two data rows")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise BenchError(f"{path}, row {number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}, row {number}: not a number: {' '.join(fields)}")
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}, row {number}: non-finite value")
+        rows.append(values)
+
+    table = np.array(rows)
+    columns = {name: table[:, header.index(name)] for name in names}
+
+    scale = columns[names[0]]
+    if np.any(np.diff(scale) <= 0):
+        raise BenchError(f"{path}: {names[0]} is not increasing")
+    return columns
+
+
+# Interpolation
+
+def value_at(time, values, instant):
+    return float(np.interp(instant, time, values))
+
+
+def charge(time, current, start, end):
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    i = np.concatenate(([value_at(time, current, start)], current[inside], [value_at(time, current, end)]))
+    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
+
+
+# Per-line figures
+
+def line_figures(tran, dc, first, period, lines):
+    time = tran["time"]
+    sweep = dc["v-sweep"]
+    offset_curve = dc["v(out)"] - sweep
+
+    if first - SAMPLE_BEFORE_END < time[0]:
+        raise BenchError(f"line 1 starts at {first * 1e6:.4f} us, before the data")
+    last_end = first + lines * period
+    if last_end > time[-1] + END_TOLERANCE:
+        raise BenchError(f"line {lines} ends at {last_end * 1e6:.4f} us, after the last sample at {time[-1] * 1e6:.4f} us")
+
+    figures = []
+    for line in range(1, lines + 1):
+        start = first + (line - 1) * period
+        end = start + period
+        level = value_at(time, tran["v(dac)"], end - SAMPLE_BEFORE_END)
+
+        # The DAC edge starts exactly at the line start, so read the old level 20 ns before it.
+        previous = value_at(time, tran["v(dac)"], start - SAMPLE_BEFORE_END)
+
+        if level < sweep[0] - LEVEL_TOLERANCE or level > sweep[-1] + LEVEL_TOLERANCE:
+            raise BenchError(f"line {line}: level {level:.6f} V outside the DC sweep {sweep[0]:.3f} to {sweep[-1]:.3f} V")
+        offset = value_at(sweep, offset_curve, level)
+        error = value_at(time, tran["v(far)"], end - SAMPLE_BEFORE_END) - level - offset
+
+        pull_up = abs(charge(time, tran["i(vpull_up)"], start, end))
+        pull_down = abs(charge(time, tran["i(vpull_down)"], start, end))
+        if level > previous + LEVEL_TOLERANCE:
+            opposite = pull_down
+        elif level < previous - LEVEL_TOLERANCE:
+            opposite = pull_up
+        else:
+            opposite = pull_up + pull_down
+
+        figures.append({
+            "line": line,
+            "start_us": start * 1e6,
+            "level_v": level,
+            "offset_mv": offset * 1e3,
+            "error_mv": error * 1e3,
+            "opposite_pc": opposite * 1e12,
+        })
+    return figures
+
+
+# Table and figures
+
+def write_table(path, figures):
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("line,start_us,level_v,offset_mv,error_mv,opposite_pc\n")
+        for row in figures:
+            handle.write(
+                f"{row['line']},{row['start_us']:.4f},{row['level_v']:.6f},"
+                f"{row['offset_mv']:.4f},{row['error_mv']:.6f},{row['opposite_pc']:.4f}\n"
+            )
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Line error and opposite charge of the function bench.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--first", type=float, required=True, help="start of line 1, s")
+    parser.add_argument("--period", type=float, default=10.225e-6, help="line period, s")
+    parser.add_argument("--lines", type=int, default=16, help="number of lines")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.dir:
+            raise BenchError("no run folder, give --dir or set SIGNOFF_DIR")
+        if not (math.isfinite(args.first) and math.isfinite(args.period) and args.period > 0 and args.lines > 0):
+            raise BenchError("--first must be finite, --period and --lines positive")
+
+        tran = read_columns(os.path.join(args.dir, TRAN_FILE), TRAN_COLUMNS)
+        dc = read_columns(os.path.join(args.dir, DC_FILE), DC_COLUMNS)
+        figures = line_figures(tran, dc, args.first, args.period, args.lines)
+        write_table(os.path.join(args.dir, TABLE_FILE), figures)
+    except (BenchError, OSError) as error:
+        print(f"line_error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"line_error_mv = {max(abs(row['error_mv']) for row in figures):.6g}")
+    print(f"opposite_charge_pc = {max(row['opposite_pc'] for row in figures):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {second_stage: class-A output with Miller compensation} 20 -760 0 0 0.3 0.3 {}
+T {75 unit fingers, about 19 uA} 600 -470 0 0 0.2 0.2 {}
+T {near weak inversion at mA peaks} 600 -170 0 0 0.2 0.2 {}
+T {52 kohm zero on output pole} 330 -265 0 0 0.2 0.2 {}
+T {5 pF, slew above 1.2 V/us} 340 -320 0 0 0.2 0.2 {}
+T {stage1 wire load estimate} 230 -95 0 0 0.2 0.2 {}
+T {out wire load estimate} 880 -295 0 0 0.2 0.2 {}
+N 100 -520 560 -520 {lab=vdd}
+N 520 -520 520 -490 {lab=vdd}
+N 520 -460 540 -460 {lab=vdd}
+N 540 -520 540 -460 {lab=vdd}
+N 420 -460 480 -460 {lab=pbias}
+N 520 -430 520 -190 {lab=out}
+N 420 -360 520 -360 {lab=out}
+N 520 -360 860 -360 {lab=out}
+N 800 -360 800 -330 {lab=out}
+N 240 -360 360 -360 {lab=zero}
+N 240 -360 240 -290 {lab=zero}
+N 260 -260 290 -260 {lab=vss}
+N 100 -160 480 -160 {lab=stage1}
+N 240 -230 240 -160 {lab=stage1}
+N 160 -160 160 -130 {lab=stage1}
+N 520 -160 540 -160 {lab=vss}
+N 540 -160 540 -40 {lab=vss}
+N 520 -130 520 -40 {lab=vss}
+N 160 -70 160 -40 {lab=vss}
+N 800 -270 800 -40 {lab=vss}
+N 100 -40 820 -40 {lab=vss}
+C {iopin.sym} 40 -700 2 0 {name=p1 lab=vdd}
+C {iopin.sym} 40 -670 2 0 {name=p2 lab=vss}
+C {iopin.sym} 40 -640 2 0 {name=p3 lab=stage1}
+C {iopin.sym} 40 -610 2 0 {name=p4 lab=pbias}
+C {iopin.sym} 40 -580 2 0 {name=p5 lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -460 0 0 {name=Msource
+l=3u
+w=300u
+ng=75
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -160 0 0 {name=Msink
+l=0.5u
+w=160u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 240 -260 2 0 {name=Rz
+w=0.5u
+l=100u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/cap_cmim.sym} 390 -360 3 0 {name=Cc
+model=cap_cmim
+w=58u
+l=58u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} 160 -100 0 0 {name=Cstage1
+model=cparasitic
+C=30f
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} 800 -300 0 0 {name=Cout
+model=cparasitic
+C=60f
+spiceprefix=X
+}
+C {lab_pin.sym} 100 -520 0 0 {name=p6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -460 0 0 {name=p7 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 240 -360 0 0 {name=p8 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 290 -260 2 0 {name=p9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 -160 0 0 {name=p10 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 860 -360 2 0 {name=p11 sig_type=std_logic lab=out}
+C {lab_pin.sym} 100 -40 0 0 {name=p12 sig_type=std_logic lab=vss}
