@@ -15,7 +15,7 @@ netlist: $(NETLISTS)
 # xschem wants its user folder, and concurrent runs need the memory undo
 build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {unit of every PMOS source: 4u/3u finger} 20 -320 0 0 0.25 0.25 {}
-T {1.26 uA over 5 fingers, Vsd sat about 0.15 V} 200 -180 0 0 0.2 0.2 {}
-T {about 2 kohm between diode and bias line} 200 -40 0 0 0.2 0.2 {}
+T {1.26 uA over 5 fingers, Vsd sat about 0.15 V} 340 -215 0 0 0.2 0.2 {}
+T {about 2 kohm between diode and bias line} 340 -75 0 0 0.2 0.2 {}
 N 160 -260 160 -230 {lab=vdd}
 N 160 -200 180 -200 {lab=vdd}
 N 180 -260 180 -200 {lab=vdd}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {input_pair: PMOS pair with NMOS mirror load} 40 -660 0 0 0.3 0.3 {}
 T {30 unit fingers, about 7.6 uA} 520 -510 0 0 0.2 0.2 {}
-T {100 um2 offset, gm 90 uS} 100 -340 0 0 0.2 0.2 {}
-T {0.8 um limits drain error} 660 -335 0 0 0.2 0.2 {}
+T {160 um2 for offset, gm 89 uS} 100 -340 0 0 0.2 0.2 {}
+T {1 um limits drain-voltage error} 660 -335 0 0 0.2 0.2 {}
 T {60 um2 for matching} 340 -140 0 0 0.2 0.2 {}
 T {low gm against the pair} 630 -165 0 0 0.2 0.2 {}
 T {mirror wire load estimate} -20 -205 0 0 0.2 0.2 {}
@@ -60,16 +60,16 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 -360 0 0 {name=Minp
-l=0.8u
-w=128u
+l=1u
+w=160u
 ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -360 0 0 {name=Minn
-l=0.8u
-w=128u
+l=1u
+w=160u
 ng=16
 m=1
 model=sg13_hv_pmos

@@ -7,8 +7,8 @@ E {}
 T {second_stage: class-A output with Miller compensation} 20 -760 0 0 0.3 0.3 {}
 T {75 unit fingers, about 19 uA} 600 -470 0 0 0.2 0.2 {}
 T {near weak inversion at mA peaks} 600 -170 0 0 0.2 0.2 {}
-T {52 kohm zero on output pole} 330 -265 0 0 0.2 0.2 {}
-T {5 pF, slew above 1.2 V/us} 340 -320 0 0 0.2 0.2 {}
+T {52 kohm zero on output pole} 330 -225 0 0 0.2 0.2 {}
+T {5 pF, slew above 1.2 V/us} 390 -340 0 0 0.2 0.2 {}
 T {stage1 wire load estimate} 230 -95 0 0 0.2 0.2 {}
 T {out wire load estimate} 880 -295 0 0 0.2 0.2 {}
 N 100 -520 560 -520 {lab=vdd}
@@ -17,14 +17,14 @@ N 520 -460 540 -460 {lab=vdd}
 N 540 -520 540 -460 {lab=vdd}
 N 420 -460 480 -460 {lab=pbias}
 N 520 -430 520 -190 {lab=out}
-N 420 -360 520 -360 {lab=out}
-N 520 -360 860 -360 {lab=out}
-N 800 -360 800 -330 {lab=out}
-N 240 -360 360 -360 {lab=zero}
-N 240 -360 240 -290 {lab=zero}
-N 260 -260 290 -260 {lab=vss}
+N 300 -400 520 -400 {lab=out}
+N 520 -400 860 -400 {lab=out}
+N 300 -400 300 -370 {lab=out}
+N 800 -400 800 -330 {lab=out}
+N 300 -310 300 -280 {lab=zero}
+N 320 -250 350 -250 {lab=vss}
 N 100 -160 480 -160 {lab=stage1}
-N 240 -230 240 -160 {lab=stage1}
+N 300 -220 300 -160 {lab=stage1}
 N 160 -160 160 -130 {lab=stage1}
 N 520 -160 540 -160 {lab=vss}
 N 540 -160 540 -40 {lab=vss}
@@ -53,7 +53,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 240 -260 2 0 {name=Rz
+C {sg13g2_pr/rppd.sym} 300 -250 2 0 {name=Rz
 w=0.5u
 l=100u
 model=rppd
@@ -62,7 +62,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 390 -360 3 0 {name=Cc
+C {sg13g2_pr/cap_cmim.sym} 300 -340 2 1 {name=Cc
 model=cap_cmim
 w=58u
 l=58u
@@ -81,8 +81,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 100 -520 0 0 {name=p6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -460 0 0 {name=p7 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 240 -360 0 0 {name=p8 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 290 -260 2 0 {name=p9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 -295 2 0 {name=p8 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 350 -250 2 0 {name=p9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 -160 0 0 {name=p10 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 860 -360 2 0 {name=p11 sig_type=std_logic lab=out}
+C {lab_pin.sym} 860 -400 2 0 {name=p11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 100 -40 0 0 {name=p12 sig_type=std_logic lab=vss}

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification, the plan, the locked limits, the source papers and the PDK
+model files. They worked by hand calculation and ran no simulation. The table
+keeps each finding with its failing case, the fix, and the test or run that
+covers it. "CI" means the bench runs in every ``signoff run`` at the corners
+named, on the schematic. Runs that belong to later work are marked
+*not yet run*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case in the reviewed plan
+     - Severity
+     - Fix
+     - Test or run
+   * - The Miller capacitor limits every driver event
+     - With Cc at 15 pF and a 6 uA tail, Cc can only move at 0.4 V/us. The
+       pull-up lifts stage1 until M10 sinks its current, and stage1 then
+       returns on the 2dI of the dead band edge, which takes 5 to 10 us.
+     - blocker
+     - Cc is 5 pF (cap_cmim, 58 um square) with a 52 kohm rppd Rz. The
+       drivers are sized to the ladder's slew current rather than for
+       several mA, so stage1 stays near rest (see the notes on driver
+       strength and on the lock-out body effect).
+     - settle bench in CI at all five corners, printing rise_us, fall_us,
+       stage1_rise_mv, stage1_fall_mv and sink_peak_ma
+   * - The ladder, not 100 pF, sets the phase margin
+     - With Cc at 15 pF the ladder acts as about 570 pF at a 270 kHz
+       crossover and leaves about 40 degrees.
+     - blocker
+     - The small Cc of the first finding with Rz on the 100 pF output pole.
+     - stability bench in CI at all five corners, both loads, input at 0.2,
+       0.85 and 1.5 V
+   * - A driver's step across the first ladder resistor overruns the window
+       between the comparators
+     - A 2 mA pull-up lifts the near end by 0.2 V across the first 100 ohm
+       and trips the other comparator. With inverters between node and gate
+       the drivers act as relays and can chatter.
+     - major
+     - Each comparator node drives its driver's gate directly. A lock-out
+       device in each comparator (no static current) holds one gate off
+       while the other driver conducts.
+     - settle and function benches in CI print the charge through the
+       opposite driver (opposite_rise_pc, opposite_fall_pc,
+       opposite_charge_pc); the function bench has steps from 20 mV to full
+       scale both ways and runs at all five corners
+   * - The 10 Mohm beside the reference sink raises every bias by a quarter
+     - The diode carries about 1.26 uA, not 1 uA, and the channel would draw
+       about 37.5 uA against the planned 32 uA.
+     - major
+     - Every ratio is set from the real 1.26 uA.
+     - quiescent bench in CI at tt, printing ref_diode_ua beside supply_ua
+   * - The input pair has no headroom at 0.2 V with its bulk at its source
+     - The pair's Vsd is -0.05 V at tt and -0.15 V with slow NMOS and fast
+       PMOS.
+     - major
+     - The pair's bulk is at vdd.
+     - offset bench in CI at all five corners, printing pair_vsd_v at 0.2 V
+       and tail_vsd_v at 1.5 V; the run at sf, 3.0 V and both temperatures
+       is *not yet run*
+   * - The model had no stage1 state and compared only the rise
+     - The planned model gives about 3 us where the reviewed circuit takes 7
+       to 11 us, and could pass gray levels that the transistors leave a
+       dead band high.
+     - major
+     - Stage1 becomes a model state, and the model bench prints both edge
+       errors.
+     - model bench at tt and ss_hot, *not yet run* (the model is not built
+       yet)
+   * - The stated areas miss the 1.2 mV offset target
+     - A 40 um2 pair and a 40 um2 load mirror give 1.27 mV.
+     - minor
+     - The pair is 102 um2 a device (128u/0.8u) and the load mirror 60 um2
+       (6u/10u).
+     - offset bench in CI, 40 mismatch samples at tt
+   * - The dI margin counted only the comparator copies
+     - The inn branch also carries the tail's error and half of the load
+       mirror's, so dI at 15% is only 4.9 sigma.
+     - minor
+     - dI is 20% of kI/2 (references of 9 and 6 unit fingers against a
+       half-scale copy of 3 fingers).
+     - aux_static bench in CI at ff_hot with 30 mismatch samples; the slow
+       ramp that prints both trip voltages for each sample is *not yet run*
+
+The reviewers also worked these cases and found them sound: the comparators
+copy the right branch and trip the right driver, the DAC source into the
+pair's gate adds only a few ns, feedback from the near end suits the far-end
+rows, power-up from a supply ramp has no latched state, the off driver leaks
+about 10 nA at 85 C, M10 stays saturated at 0.2 V out, and a full-scale step
+trips a comparator in about 50 ns.
