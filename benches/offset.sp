@@ -27,7 +27,6 @@ echo "low_mv = $&low_mv"
 echo "high_mv = $&high_mv"
 
 * headroom at the ends of the range
-let pair_vsd = v(xdut.xcore.xpair.tail) - vecmax(v(xdut.xcore.stage1))
 let inp_vsd = v(xdut.xcore.xpair.tail) - v(xdut.xcore.stage1)
 let inn_vsd = v(xdut.xcore.xpair.tail) - v(xdut.xcore.mirror)
 let pair_vsd_v = min(inp_vsd[0], inn_vsd[0])

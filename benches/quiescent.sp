@@ -25,5 +25,10 @@ let supply_ua = abs(supply)*1e6
 let ref_diode_ua = 1 + reference/10e6*1e6
 echo "supply_ua = $&supply_ua"
 echo "ref_diode_ua = $&ref_diode_ua"
+
+* junction areas come from the kit's model when left at zero, so check one
+op
+let pair_drain_area_um2 = @n.xdut.xcore.xpair.xminp.nsg13_hv_pmos[ad]*1e12
+echo "pair_drain_area_um2 = $&pair_drain_area_um2"
 .endc
 .end

@@ -16,7 +16,8 @@ into a branch current error of several percent of I/2.
 
 Fix
 ---
-The pair became 128u/0.8u (102 um2 a device, ng 16). The offset bench of
-``signoff run`` now gives at most 1.74 mV over the range and the five
-corners (ff_hot is the worst), schematic. The margin is thin, and a lower
-mirror voltage or a longer pair are the next steps if it shrinks.
+The pair became 128u/0.8u, which left 1.74 mV at ff_hot in the offset bench
+of ``signoff run`` (schematic), too little margin. It is now 160u/1u
+(160 um2 a device, ng 16). The offset bench of ``signoff run`` gives
+at most 1.18 mV (ff_hot) over the range and the five corners, and the mismatch sigma at
+tt fell to 0.80 mV (schematic). The settle bench did not move.
