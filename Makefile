@@ -6,7 +6,7 @@ CONFIG := signoff/column_buffer_low.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlist sim check test signoff clean
+.PHONY: all netlist sim check test pending signoff clean
 
 all: netlist
 
@@ -29,7 +29,11 @@ test:
 signoff: netlist
 	signoff run $(CONFIG)
 
-check: test signoff
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test pending signoff
 
 clean:
 	rm -rf build
