@@ -28,14 +28,17 @@ named, on the schematic. Runs that belong to later work are marked
        several mA, so stage1 stays near rest (see the notes on driver
        strength and on the lock-out body effect).
      - settle bench in CI at all five corners, printing rise_us, fall_us,
-       stage1_rise_mv, stage1_fall_mv and sink_peak_ma
+       stage1_rise_mv, stage1_fall_mv and sink_peak_ma; on the schematic
+       stage1 is within 14 mV (pull-up) and 87 mV (pull-down) of rest at
+       release, and the rise takes at most 3.55 us
    * - The ladder, not 100 pF, sets the phase margin
      - With Cc at 15 pF the ladder acts as about 570 pF at a 270 kHz
        crossover and leaves about 40 degrees.
      - blocker
      - The small Cc of the first finding with Rz on the 100 pF output pole.
      - stability bench in CI at all five corners, both loads, input at 0.2,
-       0.85 and 1.5 V
+       0.85 and 1.5 V; on the schematic at least 54.9 degrees lumped
+       (ss_cold) and 81.7 degrees into the ladder (ff_hot)
    * - A driver's step across the first ladder resistor overruns the window
        between the comparators
      - A 2 mA pull-up lifts the near end by 0.2 V across the first 100 ohm
@@ -48,21 +51,25 @@ named, on the schematic. Runs that belong to later work are marked
      - settle and function benches in CI print the charge through the
        opposite driver (opposite_rise_pc, opposite_fall_pc,
        opposite_charge_pc); the function bench has steps from 20 mV to full
-       scale both ways and runs at all five corners
+       scale both ways and runs at all five corners. Open: at ff_hot the
+       0.27 V fall of the function bench lets the pull-up conduct briefly
+       (at most 40 uA, 1.4 pC in all), on the schematic
    * - The 10 Mohm beside the reference sink raises every bias by a quarter
      - The diode carries about 1.26 uA, not 1 uA, and the channel would draw
        about 37.5 uA against the planned 32 uA.
      - major
      - Every ratio is set from the real 1.26 uA.
      - quiescent bench in CI at tt, printing ref_diode_ua beside supply_ua
+       (1.26 uA and 31.2 uA on the schematic)
    * - The input pair has no headroom at 0.2 V with its bulk at its source
      - The pair's Vsd is -0.05 V at tt and -0.15 V with slow NMOS and fast
        PMOS.
      - major
      - The pair's bulk is at vdd.
      - offset bench in CI at all five corners, printing pair_vsd_v at 0.2 V
-       and tail_vsd_v at 1.5 V; the run at sf, 3.0 V and both temperatures
-       is *not yet run*
+       and tail_vsd_v at 1.5 V (at least 0.43 V and 0.55 V on the
+       schematic); the run at sf, 3.0 V and both temperatures is *not yet
+       run*
    * - The model had no stage1 state and compared only the rise
      - The planned model gives about 3 us where the reviewed circuit takes 7
        to 11 us, and could pass gray levels that the transistors leave a
@@ -75,9 +82,10 @@ named, on the schematic. Runs that belong to later work are marked
    * - The stated areas miss the 1.2 mV offset target
      - A 40 um2 pair and a 40 um2 load mirror give 1.27 mV.
      - minor
-     - The pair is 102 um2 a device (128u/0.8u) and the load mirror 60 um2
+     - The pair is 160 um2 a device (160u/1u) and the load mirror 60 um2
        (6u/10u).
-     - offset bench in CI, 40 mismatch samples at tt
+     - offset bench in CI, 40 mismatch samples at tt (sigma 0.80 mV on the
+       schematic)
    * - The dI margin counted only the comparator copies
      - The inn branch also carries the tail's error and half of the load
        mirror's, so dI at 15% is only 4.9 sigma.
