@@ -92,8 +92,9 @@ named, on the schematic. Runs that belong to later work are marked
      - minor
      - dI is 20% of kI/2 (references of 9 and 6 unit fingers against a
        half-scale copy of 3 fingers).
-     - aux_static bench in CI at ff_hot with 30 mismatch samples; the slow
-       ramp that prints both trip voltages for each sample is *not yet run*
+     - aux_static bench in CI at ff_hot with 30 mismatch samples (at most
+       0.0025 uA on the schematic); the slow ramp that prints both trip
+       voltages for each sample is *not yet run*
 
 The reviewers also worked these cases and found them sound: the comparators
 copy the right branch and trip the right driver, the DAC source into the
