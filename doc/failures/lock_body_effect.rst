@@ -22,5 +22,5 @@ Fix
 ---
 The lock-out PMOS has its bulk on its own source (up_gate), in a well of its
 own, and the pull-up was resized to 14u. The rise is now 3.2 to 3.55 us at
-every corner and the pull-down no longer fires on the rise (schematic,
-``signoff run``).
+every corner, and the charge through the pull-down during the rise is at most
+0.044 pC, the size of its leakage at ff_hot (schematic, ``signoff run``).
