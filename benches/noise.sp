@@ -29,6 +29,8 @@ echo "input_uvrms = $&input_uvrms"
 * rppd noise against an ideal resistor of the same value
 op
 let resistance = v(probe)/1u
+let rz_kohm = resistance/1e3
+echo "rz_kohm = $&rz_kohm"
 alter rideal resistance
 noise v(resistor) vdac dec 10 1k 100k
 noise v(ideal) vdac dec 10 1k 100k

@@ -17,7 +17,7 @@ xload out far ladder
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vdd#branch iref
+save vdd#branch iref @n.xdut.xcore.xpair.xmtail.nsg13_hv_pmos[ids] @n.xdut.xcore.xstage.xmsource.nsg13_hv_pmos[ids]
 tran 20n 30u
 meas tran supply avg vdd#branch from=25u to=30u
 meas tran reference avg v(iref) from=25u to=30u
@@ -25,6 +25,14 @@ let supply_ua = abs(supply)*1e6
 let ref_diode_ua = 1 + reference/10e6*1e6
 echo "supply_ua = $&supply_ua"
 echo "ref_diode_ua = $&ref_diode_ua"
+
+* tail and second-stage source against their ratios of 6 and 15
+meas tran tail avg @n.xdut.xcore.xpair.xmtail.nsg13_hv_pmos[ids] from=25u to=30u
+meas tran source avg @n.xdut.xcore.xstage.xmsource.nsg13_hv_pmos[ids] from=25u to=30u
+let tail_ua = abs(tail)*1e6
+let source_ua = abs(source)*1e6
+echo "tail_ua = $&tail_ua"
+echo "source_ua = $&source_ua"
 
 * junction areas come from the kit's model when left at zero, so check one
 op

@@ -23,7 +23,7 @@ named, on the schematic. Runs that belong to later work are marked
        pull-up lifts stage1 until M10 sinks its current, and stage1 then
        returns on the 2dI of the dead band edge, which takes 5 to 10 us.
      - blocker
-     - Cc is 5 pF (cap_cmim, 58 um square) with a 52 kohm rppd Rz. The
+     - Cc is 5 pF (cap_cmim, 58 um square) with a 51 kohm rppd Rz. The
        drivers are sized to the ladder's slew current rather than for
        several mA, so stage1 stays near rest (see the notes on driver
        strength and on the lock-out body effect).

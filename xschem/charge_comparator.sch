@@ -10,7 +10,7 @@ T {holds pull-up off, no current} 350 -345 0 0 0.2 0.2 {}
 T {own well, bulk on source} 350 -320 0 0 0.2 0.2 {}
 T {half-scale copy, one finger} 340 -210 0 0 0.2 0.2 {}
 T {gate wire load estimate} 560 -345 0 0 0.2 0.2 {}
-T {sized to ladder slew, 1 mA} 800 -440 0 0 0.2 0.2 {}
+T {sized to ladder slew current} 800 -440 0 0 0.2 0.2 {}
 N 100 -560 300 -560 {lab=vdd}
 N 260 -560 260 -530 {lab=vdd}
 N 260 -500 280 -500 {lab=vdd}

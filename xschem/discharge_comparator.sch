@@ -9,7 +9,7 @@ T {6 fingers, k(I/2 - dI)} 340 -510 0 0 0.2 0.2 {}
 T {keeps pull-down off, no current} 350 -365 0 0 0.2 0.2 {}
 T {half-scale copy, one finger} 340 -210 0 0 0.2 0.2 {}
 T {gate wire load estimate} 560 -205 0 0 0.2 0.2 {}
-T {sized to ladder slew, 1 mA} 780 -350 0 0 0.2 0.2 {}
+T {sized to ladder slew current} 780 -350 0 0 0.2 0.2 {}
 N 100 -560 300 -560 {lab=vdd}
 N 260 -560 260 -530 {lab=vdd}
 N 260 -500 280 -500 {lab=vdd}

@@ -7,7 +7,7 @@ E {}
 T {second_stage: class-A output with Miller compensation} 20 -760 0 0 0.3 0.3 {}
 T {75 unit fingers, about 19 uA} 600 -470 0 0 0.2 0.2 {}
 T {near weak inversion at mA peaks} 600 -170 0 0 0.2 0.2 {}
-T {52 kohm zero on output pole} 330 -225 0 0 0.2 0.2 {}
+T {51 kohm, zero on output pole} 330 -225 0 0 0.2 0.2 {}
 T {5 pF, slew above 1.2 V/us} 390 -340 0 0 0.2 0.2 {}
 T {stage1 wire load estimate} 230 -95 0 0 0.2 0.2 {}
 T {out wire load estimate} 880 -295 0 0 0.2 0.2 {}

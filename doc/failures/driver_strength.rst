@@ -21,7 +21,8 @@ the small current of the dead band edge.
 Fix
 ---
 The drivers were cut to the current that the ladder takes when it slews at
-about I/Cc, roughly 1 mA at tt (pull-up 14u, pull-down 4u), and M10 was
+about I/Cc (pull-up 14u, pull-down 4u, which peak at 1.7 mA and 1.1 mA
+at tt in the settle bench of ``signoff run``), and M10 was
 widened to 160u/0.5u so that it stays near weak inversion at mA peaks. In the
 settle bench of ``signoff run`` stage1 now sits within 14 mV of rest when the
 pull-up releases and within 87 mV when the pull-down releases, at every

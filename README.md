@@ -4,7 +4,7 @@ azul-column is a class-AB output buffer for the lower-half channel of a TFT-LCD 
 
 The core is a two-stage Miller amplifier connected for unity gain. A PMOS input pair with an NMOS mirror load drives an NMOS common-source output (M10) whose pull-up is a 19 uA PMOS source (M9), so the output sinks hard but sources little. Two transient-sensing current comparators fix the rising edge without raising the rest current, after Lu and Lee, "A Low-Power High-Speed Class-AB Buffer Amplifier for Flat-Panel-Display Application", Section II. Each compares a half-scale copy of the inn branch of the pair against a PMOS copy of k(I/2 ± dI). When the input and the output differ by more than 2dI/gm1 (about 17 mV at tt, by hand from the sizes), one comparator node falls or rises and drives its auxiliary pull-up or pull-down gate directly, so the driver's current tapers to zero at the edge of the dead band. At rest both drivers are off.
 
-The Miller capacitor sets the speed of every large step, because its charge Cc·dV must pass through a first stage that gives at most the tail current. Cc is therefore small (5 pF of cap_cmim) with a 52 kohm rppd nulling resistor on the 100 pF output pole, and the drivers are sized to the current the ladder takes when it slews at about I/Cc (about 1 mA at tt). Stronger drivers only lift stage1 through Cc and leave it to crawl back on 2dI (see doc/failures).
+The Miller capacitor sets the speed of every large step, because its charge Cc·dV must pass through a first stage that gives at most the tail current. Cc is therefore small (5 pF of cap_cmim) with a 51 kohm rppd nulling resistor on the 100 pF output pole, and the drivers are sized to the current the ladder takes when it slews at about I/Cc. In the settle bench at tt they peak at 1.7 mA (pull-up) and 1.1 mA (pull-down). Stronger drivers only lift stage1 through Cc and leave it to crawl back on 2dI (see doc/failures).
 
 ```
  in --[20 kohm DAC]--> inp +------------+ stage1 +---------------+ out
@@ -31,14 +31,14 @@ The five leaf cells are xschem schematics in `xschem/`, netlisted into `build/` 
 | cell | ports | contents |
 |---|---|---|
 | bias_mirror | vdd iref pbias | PMOS diode (5 unit fingers of 4u/3u) on the 1.26 uA reference, rppd to the bias line |
-| input_pair | vdd vss inp inn pbias mirror stage1 | 7.6 uA tail, 160u/1u PMOS pair with bulk at vdd, 6u/10u NMOS mirror load |
-| second_stage | vdd vss stage1 pbias out | M10 160u/0.5u, M9 19 uA, Rz 52 kohm rppd, Cc 5 pF cap_cmim |
+| input_pair | vdd vss inp inn pbias mirror stage1 | tail (7.56 uA), 160u/1u PMOS pair with bulk at vdd, 6u/10u NMOS mirror load |
+| second_stage | vdd vss stage1 pbias out | M10 160u/0.5u, M9 (18.9 uA), Rz 0.5u by 100u rppd (50.9 kohm), Cc 58u square cap_cmim (5 pF) |
 | charge_comparator | vdd vss vdd_aux mirror pbias out up_gate down_gate | reference k(I/2 + dI), half-scale copy, lock-out PMOS, 14u pull-up |
 | discharge_comparator | vdd vss vss_aux mirror pbias out down_gate up_gate | reference k(I/2 - dI), half-scale copy, lock-out NMOS, 4u pull-down |
 | buffer_core | inp inn out iref vdd vss vdd_aux vss_aux | the five leaves wired, the block that will be drawn |
 | column_buffer_low | in out iref vdd vss | buffer_core with inn tied to out and the driver pins on vdd and vss |
 
-Every ratio is set from the real reference current. The bench sinks 1 uA from iref with 10 Mohm in parallel, so the diode carries 1.26 uA. The PMOS sources are multiples of its 4u/3u finger: tail 30, M9 75, charge reference 9 and discharge reference 6 (k = 0.5, dI = 20% of kI/2). Junction areas come from the kit's MOS subcircuit, which computes them from w and ng when they are left at zero (the quiescent bench prints one). The long nets carry estimated wire loads (cap_cpara) until the core is drawn.
+Every ratio is set from the real reference current. The bench sinks 1 uA from iref with 10 Mohm in parallel, so the diode carries 1.26 uA. The PMOS sources are multiples of its 4u/3u finger: tail 30, M9 75, charge reference 9 and discharge reference 6 (k = 0.5, dI = 20% of kI/2). The currents in parentheses above are printed at tt by the quiescent bench (tail_ua, source_ua) and the Rz value by the noise bench (rz_kohm), schematic. Junction areas come from the kit's MOS subcircuit, which computes them from w and ng when they are left at zero (the quiescent bench prints one). The long nets carry estimated wire loads (cap_cpara) until the core is drawn.
 
 ## Results
 
@@ -82,18 +82,18 @@ Every bench is a plain ngspice deck in `benches/`. The DAC source is 20 kohm wit
 | bench | what it does | figures |
 |---|---|---|
 | settle | 0.2, 1.5, 0.2 V levels of 25 us | rise_us, fall_us, stage1_rise_mv, stage1_fall_mv, sink_peak_ma, up_peak_ma, down_peak_ma, opposite_rise_pc, opposite_fall_pc |
-| quiescent | input at 0.85 V, 30 us transient | supply_ua, ref_diode_ua, pair_drain_area_um2 |
+| quiescent | input at 0.85 V, 30 us transient | supply_ua, ref_diode_ua, tail_ua, source_ua, pair_drain_area_um2 |
 | aux_static | input held at 0.2, 0.85 and 1.5 V for 40 us each | current_ua, up_gate_rest_v, down_gate_rest_v |
 | offset | DC sweep over 0.2 to 1.5 V | systematic_mv, mid_mv, pair_vsd_v (at 0.2 V), tail_vsd_v (at 1.5 V) |
 | stability | loop broken at inn by a series source, ladder and 100 pF, input at 0.2, 0.85 and 1.5 V | ladder_deg, lumped_deg, ladder_crossover_khz |
 | function | supply ramp from 0 V with no operating point, then 16 lines at 97.8 kHz with steps from 20 mV to full scale both ways | line_error_mv, opposite_charge_pc (from `benches/line_error.py`) |
-| noise | .noise at 0.85 V, far end, 1 Hz to 1 MHz | output_uvrms, rppd_noise_ratio |
+| noise | .noise at 0.85 V, far end, 1 Hz to 1 MHz | output_uvrms, rz_kohm, rppd_noise_ratio |
 
 The output noise includes the DAC source's 20 kohm. The noise bench also checks that the kit's rppd gives the thermal noise of an ideal resistor of the same value (rppd_noise_ratio = 1). `benches/line_error.py` is the one measurement made outside ngspice, and `tests/test_line_error.py` tests it on synthetic cases with known answers.
 
 ## Planted fault
 
-`tests/faults/pull_up_gate_off.patch` ties the pull-up's gate to its supply. The sign-off run applies it to a copy and checks that function_typical fails, which it does with a line error of about 1 V at tt.
+`tests/faults/pull_up_gate_off.patch` ties the pull-up's gate to its supply. The sign-off run applies it to a copy and checks that function_typical fails, which it does with a line error of 1026 mV at tt (faults check of the same signoff run).
 
 ## Documents
 
