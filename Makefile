@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/buffer_core.spice
 
 # xschem wants its user folder, and concurrent runs need the memory undo
 build/%.spice: xschem/%.sch
@@ -18,6 +18,10 @@ build/%.spice: xschem/%.sch
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# buffer_core with its five leaves, the schematic that the layout is matched against
+build/buffer_core.spice: spice/buffer_core.spice $(NETLISTS)
+	cat $^ > $@
 
 # settle bench at the typical corner
 sim: netlist

@@ -1,18 +1,11 @@
 auxiliary driver current at rest, input held at 0.2, 0.85 and 1.5 V
 .include spice/buffer_core.spice
-.include benches/ladder.spice
-
-vdd vdd 0 {vdd}
-vpull_up vdd vdd_aux 0
-vpull_down vss_aux 0 0
-iref iref 0 1u
-rref iref 0 10meg
+.include benches/channel.spice
 
 * each level held 40 us, currents averaged over its last 5 us
 vdac dac 0 pwl(0 0.2 40u 0.2 40.01u 0.85 80u 0.85 80.01u 1.5 120u 1.5)
-rdac dac in 20k
 
-xcore in out out iref vdd 0 vdd_aux vss_aux buffer_core
+xcore in out out iref vdd 0 vdd_aux vss_aux vss_sink buffer_core
 xload out far ladder
 
 .control

@@ -1,13 +1,6 @@
 whole channel from a supply ramp, then 16 gray levels at a 97.8 kHz line rate
 .include spice/buffer_core.spice
-.include benches/ladder.spice
-
-* supply ramps from 0 V, the reference sink starts once it is up
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vpull_up vdd vdd_aux 0
-vpull_down vss_aux 0 0
-iref iref 0 dc 1u pwl(0 0 10u 0 11u 1u)
-rref iref 0 10meg
+.include benches/channel.spice
 
 * 16 lines of 10.225 us from 30 us, steps from 20 mV to full scale both ways
 vdac dac 0 dc 0.85 pwl(0 0.85 30.000u 0.85 30.010u 0.20 40.225u 0.20 40.235u 1.50
@@ -16,9 +9,8 @@ vdac dac 0 dc 0.85 pwl(0 0.85 30.000u 0.85 30.010u 0.20 40.225u 0.20 40.235u 1.5
 + 111.800u 0.73 111.810u 1.45 122.025u 1.45 122.035u 1.47 132.250u 1.47 132.260u 1.20
 + 142.475u 1.20 142.485u 1.10 152.700u 1.10 152.710u 0.40 162.925u 0.40 162.935u 0.50
 + 173.150u 0.50 173.160u 1.00 183.375u 1.00 183.385u 0.96 193.600u 0.96)
-rdac dac in 20k
 
-xcore in out out iref vdd 0 vdd_aux vss_aux buffer_core
+xcore in out out iref vdd 0 vdd_aux vss_aux vss_sink buffer_core
 xload out far ladder
 
 .control
@@ -26,6 +18,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+
+* supply ramps from 0 V, the reference sink starts once it is up
+let supply = @vdd[dc]
+alter @vdd[pwl] = [ 0 0 10u $&supply ]
+alter @iref[pwl] = [ 0 0 10u 0 11u 1u ]
 
 * no operating point: every node starts at 0 V with the supply
 save v(far) v(dac) v(out) vpull_up#branch vpull_down#branch

@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+from wrdata import BenchError, read_columns
+
 TRAN_FILE = "function_tran.txt"
 DC_FILE = "function_dc.txt"
 TABLE_FILE = "function_lines.csv"
@@ -22,50 +24,7 @@ END_TOLERANCE = 1e-9
 # Levels at the ends of the sweep can print a few nV outside it, so we accept 1 uV.
 LEVEL_TOLERANCE = 1e-6
 
-
-class BenchError(Exception):
-    pass
-
-
-# Reading
-
-def read_columns(path, names):
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.split() for line in handle]
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
-
-    lines = [fields for fields in lines if fields]
-    if not lines:
-        raise BenchError(f"{path} is empty")
-
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BenchError(f"{path}: header lacks {' '.join(missing)}")
-    if len(lines) < 3:
-        raise BenchError(f"{path}: fewer than two data rows")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise BenchError(f"{path}, row {number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}, row {number}: not a number: {' '.join(fields)}")
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}, row {number}: non-finite value")
-        rows.append(values)
-
-    table = np.array(rows)
-    columns = {name: table[:, header.index(name)] for name in names}
-
-    scale = columns[names[0]]
-    if np.any(np.diff(scale) <= 0):
-        raise BenchError(f"{path}: {names[0]} is not increasing")
-    return columns
+COLUMN_FARADS = 680e-12
 
 
 # Interpolation
@@ -117,6 +76,10 @@ def line_figures(tran, dc, first, period, lines):
         else:
             opposite = pull_up + pull_down
 
+        # Against the charge that the step puts on the column; a line with no step has no share.
+        step = abs(level - previous)
+        share = opposite / (COLUMN_FARADS * step) * 100 if step > LEVEL_TOLERANCE else None
+
         figures.append({
             "line": line,
             "start_us": start * 1e6,
@@ -124,6 +87,7 @@ def line_figures(tran, dc, first, period, lines):
             "offset_mv": offset * 1e3,
             "error_mv": error * 1e3,
             "opposite_pc": opposite * 1e12,
+            "opposite_pct": share,
         })
     return figures
 
@@ -132,11 +96,12 @@ def line_figures(tran, dc, first, period, lines):
 
 def write_table(path, figures):
     with open(path, "w", encoding="ascii") as handle:
-        handle.write("line,start_us,level_v,offset_mv,error_mv,opposite_pc\n")
+        handle.write("line,start_us,level_v,offset_mv,error_mv,opposite_pc,opposite_pct\n")
         for row in figures:
+            share = "" if row["opposite_pct"] is None else f"{row['opposite_pct']:.5f}"
             handle.write(
                 f"{row['line']},{row['start_us']:.4f},{row['level_v']:.6f},"
-                f"{row['offset_mv']:.4f},{row['error_mv']:.6f},{row['opposite_pc']:.4f}\n"
+                f"{row['offset_mv']:.4f},{row['error_mv']:.6f},{row['opposite_pc']:.4f},{share}\n"
             )
 
 
@@ -157,6 +122,9 @@ def main(argv=None):
         tran = read_columns(os.path.join(args.dir, TRAN_FILE), TRAN_COLUMNS)
         dc = read_columns(os.path.join(args.dir, DC_FILE), DC_COLUMNS)
         figures = line_figures(tran, dc, args.first, args.period, args.lines)
+        shares = [row["opposite_pct"] for row in figures if row["opposite_pct"] is not None]
+        if not shares:
+            raise BenchError("no line has a step, so the opposite charge has no share")
         write_table(os.path.join(args.dir, TABLE_FILE), figures)
     except (BenchError, OSError) as error:
         print(f"line_error: {error}", file=sys.stderr)
@@ -164,6 +132,7 @@ def main(argv=None):
 
     print(f"line_error_mv = {max(abs(row['error_mv']) for row in figures):.6g}")
     print(f"opposite_charge_pc = {max(row['opposite_pc'] for row in figures):.6g}")
+    print(f"opposite_charge_pct = {max(shares):.6g}")
     return 0
 
 

@@ -1,12 +1,8 @@
 output noise at the far end, 1 Hz to 1 MHz, input at 0.85 V
 .include spice/column_buffer_low.spice
-.include benches/ladder.spice
+.include benches/channel.spice
 
-vdd vdd 0 {vdd}
-iref iref 0 1u
-rref iref 0 10meg
 vdac dac 0 dc 0.85 ac 1
-rdac dac in 20k
 
 xdut in out iref vdd 0 column_buffer_low
 xload out far ladder

@@ -1,12 +1,8 @@
 input offset over the input range
 .include spice/column_buffer_low.spice
-.include benches/ladder.spice
+.include benches/channel.spice
 
-vdd vdd 0 {vdd}
-iref iref 0 1u
-rref iref 0 10meg
 vdac dac 0 0.85
-rdac dac in 20k
 
 xdut in out iref vdd 0 column_buffer_low
 xload out far ladder

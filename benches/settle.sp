@@ -1,27 +1,20 @@
 settling of a full-scale rise and fall into the column
 .include spice/buffer_core.spice
-.include benches/ladder.spice
-
-* supply, reference and driver pins
-vdd vdd 0 {vdd}
-vpull_up vdd vdd_aux 0
-vpull_down vss_aux 0 0
-iref iref 0 1u
-rref iref 0 10meg
+.include benches/channel.spice
 
 * DAC: 0.2 V, 1.5 V, 0.2 V, 25 us each, 10 ns edges
 vdac dac 0 pwl(0 0.2 25u 0.2 25.01u 1.5 50u 1.5 50.01u 0.2 75u 0.2)
-rdac dac in 20k
 
-xcore in out out iref vdd 0 vdd_aux vss_aux buffer_core
+xcore in out out iref vdd 0 vdd_aux vss_aux vss_sink buffer_core
 xload out far ladder
 
 .control
 set num_threads=1
-save v(far) v(xcore.stage1) vpull_up#branch vpull_down#branch @n.xcore.xstage.xmsink.nsg13_hv_nmos[ids]
+save v(far) v(xcore.stage1) vdd#branch vpull_up#branch vpull_down#branch vsink#branch
 tran 5n 75u 0 10n
 
 * settled levels and settling times from the 50% point of each DAC edge
+meas tran start find v(far) at=24.99u
 meas tran high find v(far) at=49.99u
 meas tran low find v(far) at=74.99u
 let rise_error = abs(v(far) - high)
@@ -33,20 +26,40 @@ let fall_us = (fall_end - 50.005u)*1e6
 echo "rise_us = $&rise_us"
 echo "fall_us = $&fall_us"
 
-* stage1 at driver release against its rest value
-meas tran stage1_rest_low find v(xcore.stage1) at=24.9u
-meas tran stage1_rest_high find v(xcore.stage1) at=49.9u
-meas tran up_release when vpull_up#branch=10u fall=last from=25u to=50u
+* rest values at the high level
+meas tran stage1_rest find v(xcore.stage1) at=49.9u
+meas tran sink_rest avg vsink#branch from=45u to=50u
+meas tran supply_rest avg vdd#branch from=45u to=50u
+
+* stage1 above rest from the charge comparator's trip to 5 us after the rise
+meas tran up_trip when vpull_up#branch=10u rise=1 from=25u to=30u
+meas tran stage1_peak max v(xcore.stage1) from=up_trip to=30.005u
+let stage1_above = (stage1_peak - stage1_rest)*1e3
+let stage1_rise_peak_mv = stage1_above * (stage1_above gt 0)
+echo "stage1_rise_peak_mv = $&stage1_rise_peak_mv"
+
+* M10 charge above rest over the same 5 us, excess only
+let sink_excess = vsink#branch - sink_rest
+let sink_above = sink_excess * (sink_excess gt 0)
+meas tran m10_rise integ sink_above from=25.005u to=30.005u
+let m10_rise_nc = m10_rise*1e9
+echo "m10_rise_nc = $&m10_rise_nc"
+
+* supply charge of the rise, rest current out, over the column's C dV
+let supply_excess = supply_rest - vdd#branch
+meas tran supply_rise integ supply_excess from=25.005u to=30.005u
+let supply_rise_ratio = supply_rise/(680p*(high - start))
+echo "supply_rise_ratio = $&supply_rise_ratio"
+
+* stage1 when the pull-down releases, against its rest at the low level
+meas tran stage1_rest_low find v(xcore.stage1) at=74.9u
 meas tran down_release when vpull_down#branch=10u fall=last from=50u to=75u
-meas tran stage1_up_release find v(xcore.stage1) at=up_release
 meas tran stage1_down_release find v(xcore.stage1) at=down_release
-let stage1_rise_mv = abs(stage1_up_release - stage1_rest_high)*1e3
 let stage1_fall_mv = abs(stage1_down_release - stage1_rest_low)*1e3
-echo "stage1_rise_mv = $&stage1_rise_mv"
 echo "stage1_fall_mv = $&stage1_fall_mv"
 
 * output sink and driver peaks
-meas tran sink_peak max @n.xcore.xstage.xmsink.nsg13_hv_nmos[ids] from=25u to=75u
+meas tran sink_peak max vsink#branch from=25u to=75u
 meas tran up_peak max vpull_up#branch from=25u to=50u
 meas tran down_peak max vpull_down#branch from=50u to=75u
 let sink_peak_ma = sink_peak*1e3

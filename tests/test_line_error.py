@@ -179,6 +179,25 @@ def test_opposite_charge(tmp_path):
     assert max(charges[5:]) == pytest.approx(0.0, abs=1e-6)
 
 
+def test_opposite_share(tmp_path):
+    # The largest charge (line 2, 1.3 V rise) is not the largest share (line 5, 0.45 V fall).
+    pulses = [pulse(2, "down", 1e-3, 2e-9), pulse(5, "up", 0.75e-3, 2e-9)]
+    write_case(tmp_path, pulses=pulses)
+    result = figures(run(tmp_path))
+    assert result["opposite_charge_pc"] == pytest.approx(2.0, abs=1e-3)
+    assert result["opposite_charge_pct"] == pytest.approx(1.5 / (680 * 0.45) * 100, rel=1e-3)
+
+    rows = table(tmp_path)
+    assert float(rows[1]["opposite_pct"]) == pytest.approx(2.0 / (680 * 1.3) * 100, rel=1e-3)
+    assert rows[3]["opposite_pct"] == ""
+
+
+def test_opposite_share_other_order(tmp_path):
+    pulses = [pulse(2, "down", 0.3e-3, 2e-9), pulse(5, "up", 2e-3, 2e-9)]
+    write_case(tmp_path, pulses=pulses)
+    assert figures(run(tmp_path))["opposite_charge_pct"] == pytest.approx(4.0 / (680 * 0.45) * 100, rel=1e-3)
+
+
 # Failures
 
 def edit_row(name, row, change):
@@ -237,5 +256,6 @@ def test_failure(tmp_path, name):
     assert result.returncode != 0
     assert "line_error_mv" not in result.stdout
     assert "opposite_charge_pc" not in result.stdout
+    assert "opposite_charge_pct" not in result.stdout
     assert len(result.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "function_lines.csv").exists()

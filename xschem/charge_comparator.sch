@@ -9,7 +9,6 @@ T {9 fingers, k(I/2 + dI)} 340 -510 0 0 0.2 0.2 {}
 T {holds pull-up off, no current} 350 -345 0 0 0.2 0.2 {}
 T {own well, bulk on source} 350 -320 0 0 0.2 0.2 {}
 T {half-scale copy, one finger} 340 -210 0 0 0.2 0.2 {}
-T {gate wire load estimate} 560 -345 0 0 0.2 0.2 {}
 T {sized to ladder slew current} 800 -440 0 0 0.2 0.2 {}
 N 100 -560 300 -560 {lab=vdd}
 N 260 -560 260 -530 {lab=vdd}
@@ -19,7 +18,6 @@ N 160 -500 220 -500 {lab=pbias}
 N 260 -470 260 -390 {lab=up_gate}
 N 260 -430 680 -430 {lab=up_gate}
 N 480 -480 480 -430 {lab=up_gate}
-N 540 -430 540 -400 {lab=up_gate}
 N 160 -360 220 -360 {lab=down_gate}
 N 260 -360 320 -360 {lab=up_gate}
 N 260 -330 260 -230 {lab=copy}
@@ -27,7 +25,6 @@ N 160 -200 220 -200 {lab=mirror}
 N 260 -200 280 -200 {lab=vss}
 N 280 -200 280 -40 {lab=vss}
 N 260 -170 260 -40 {lab=vss}
-N 540 -340 540 -40 {lab=vss}
 N 100 -40 560 -40 {lab=vss}
 N 720 -500 800 -500 {lab=vdd_aux}
 N 720 -500 720 -460 {lab=vdd_aux}
@@ -73,11 +70,6 @@ w=14u
 ng=4
 m=1
 model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 540 -370 0 0 {name=Cgate
-model=cparasitic
-C=20f
 spiceprefix=X
 }
 C {lab_pin.sym} 100 -560 0 0 {name=p9 sig_type=std_logic lab=vdd}

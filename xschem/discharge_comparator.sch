@@ -8,7 +8,6 @@ T {discharge_comparator: pull-down driver with lock} 20 -720 0 0 0.3 0.3 {}
 T {6 fingers, k(I/2 - dI)} 340 -510 0 0 0.2 0.2 {}
 T {keeps pull-down off, no current} 350 -365 0 0 0.2 0.2 {}
 T {half-scale copy, one finger} 340 -210 0 0 0.2 0.2 {}
-T {gate wire load estimate} 560 -205 0 0 0.2 0.2 {}
 T {sized to ladder slew current} 780 -350 0 0 0.2 0.2 {}
 N 100 -560 300 -560 {lab=vdd}
 N 260 -560 260 -530 {lab=vdd}
@@ -21,12 +20,10 @@ N 260 -380 320 -380 {lab=vss}
 N 260 -350 260 -230 {lab=down_gate}
 N 260 -290 680 -290 {lab=down_gate}
 N 600 -340 600 -290 {lab=down_gate}
-N 540 -290 540 -270 {lab=down_gate}
 N 160 -200 220 -200 {lab=mirror}
 N 260 -200 280 -200 {lab=vss}
 N 280 -200 280 -40 {lab=vss}
 N 260 -170 260 -40 {lab=vss}
-N 540 -210 540 -40 {lab=vss}
 N 100 -40 560 -40 {lab=vss}
 N 720 -380 720 -320 {lab=out}
 N 720 -380 840 -380 {lab=out}
@@ -71,11 +68,6 @@ w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 540 -240 0 0 {name=Cgate
-model=cparasitic
-C=20f
 spiceprefix=X
 }
 C {lab_pin.sym} 100 -560 0 0 {name=p9 sig_type=std_logic lab=vdd}

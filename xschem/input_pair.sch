@@ -10,8 +10,6 @@ T {160 um2 for offset, gm 89 uS} 100 -340 0 0 0.2 0.2 {}
 T {1 um limits drain-voltage error} 660 -335 0 0 0.2 0.2 {}
 T {60 um2 for matching} 340 -140 0 0 0.2 0.2 {}
 T {low gm against the pair} 630 -165 0 0 0.2 0.2 {}
-T {mirror wire load estimate} -20 -205 0 0 0.2 0.2 {}
-T {stage1 wire load estimate} 880 -190 0 0 0.2 0.2 {}
 N 120 -560 460 -560 {lab=vdd}
 N 420 -560 420 -530 {lab=vdd}
 N 420 -500 440 -500 {lab=vdd}
@@ -31,18 +29,14 @@ N 120 -260 280 -260 {lab=mirror}
 N 280 -260 420 -260 {lab=mirror}
 N 420 -260 420 -160 {lab=mirror}
 N 320 -160 520 -160 {lab=mirror}
-N 140 -260 140 -230 {lab=mirror}
 N 560 -330 560 -190 {lab=stage1}
 N 560 -260 860 -260 {lab=stage1}
-N 800 -260 800 -230 {lab=stage1}
 N 240 -160 280 -160 {lab=vss}
 N 240 -160 240 -40 {lab=vss}
 N 280 -130 280 -40 {lab=vss}
 N 560 -130 560 -40 {lab=vss}
 N 560 -160 580 -160 {lab=vss}
 N 580 -160 580 -40 {lab=vss}
-N 140 -170 140 -40 {lab=vss}
-N 800 -170 800 -40 {lab=vss}
 N 120 -40 820 -40 {lab=vss}
 C {iopin.sym} 40 -620 2 0 {name=p1 lab=vdd}
 C {iopin.sym} 40 -590 2 0 {name=p2 lab=vss}
@@ -89,16 +83,6 @@ w=6u
 ng=2
 m=1
 model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=Cstage1
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 140 -200 0 0 {name=Cmirror
-model=cparasitic
-C=30f
 spiceprefix=X
 }
 C {lab_pin.sym} 120 -560 0 0 {name=p8 sig_type=std_logic lab=vdd}

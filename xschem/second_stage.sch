@@ -9,8 +9,6 @@ T {75 unit fingers, about 19 uA} 600 -470 0 0 0.2 0.2 {}
 T {near weak inversion at mA peaks} 600 -170 0 0 0.2 0.2 {}
 T {51 kohm, zero on output pole} 330 -225 0 0 0.2 0.2 {}
 T {5 pF, slew above 1.2 V/us} 390 -340 0 0 0.2 0.2 {}
-T {stage1 wire load estimate} 230 -95 0 0 0.2 0.2 {}
-T {out wire load estimate} 880 -295 0 0 0.2 0.2 {}
 N 100 -520 560 -520 {lab=vdd}
 N 520 -520 520 -490 {lab=vdd}
 N 520 -460 540 -460 {lab=vdd}
@@ -20,23 +18,20 @@ N 520 -430 520 -190 {lab=out}
 N 300 -400 520 -400 {lab=out}
 N 520 -400 860 -400 {lab=out}
 N 300 -400 300 -370 {lab=out}
-N 800 -400 800 -330 {lab=out}
-N 300 -310 300 -280 {lab=zero}
+N 300 -310 300 -280 {lab=miller}
 N 320 -250 350 -250 {lab=vss}
 N 100 -160 480 -160 {lab=stage1}
 N 300 -220 300 -160 {lab=stage1}
-N 160 -160 160 -130 {lab=stage1}
 N 520 -160 540 -160 {lab=vss}
 N 540 -160 540 -40 {lab=vss}
-N 520 -130 520 -40 {lab=vss}
-N 160 -70 160 -40 {lab=vss}
-N 800 -270 800 -40 {lab=vss}
+N 520 -130 520 -90 {lab=vss_sink}
 N 100 -40 820 -40 {lab=vss}
 C {iopin.sym} 40 -700 2 0 {name=p1 lab=vdd}
 C {iopin.sym} 40 -670 2 0 {name=p2 lab=vss}
 C {iopin.sym} 40 -640 2 0 {name=p3 lab=stage1}
 C {iopin.sym} 40 -610 2 0 {name=p4 lab=pbias}
 C {iopin.sym} 40 -580 2 0 {name=p5 lab=out}
+C {iopin.sym} 40 -550 2 0 {name=p13 lab=vss_sink}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -460 0 0 {name=Msource
 l=3u
 w=300u
@@ -69,20 +64,11 @@ l=58u
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 160 -100 0 0 {name=Cstage1
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 800 -300 0 0 {name=Cout
-model=cparasitic
-C=60f
-spiceprefix=X
-}
 C {lab_pin.sym} 100 -520 0 0 {name=p6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -460 0 0 {name=p7 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 300 -295 2 0 {name=p8 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 300 -295 2 0 {name=p8 sig_type=std_logic lab=miller}
 C {lab_pin.sym} 350 -250 2 0 {name=p9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 -160 0 0 {name=p10 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 860 -400 2 0 {name=p11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 100 -40 0 0 {name=p12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -90 0 0 {name=p14 sig_type=std_logic lab=vss_sink}

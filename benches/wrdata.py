@@ -1,0 +1,50 @@
+# Tables written by ngspice's wrdata, read strictly.
+
+import math
+
+import numpy as np
+
+
+class BenchError(Exception):
+    pass
+
+
+# Reading
+
+def read_columns(path, names):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.split() for line in handle]
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+
+    lines = [fields for fields in lines if fields]
+    if not lines:
+        raise BenchError(f"{path} is empty")
+
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BenchError(f"{path}: header lacks {' '.join(missing)}")
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two data rows")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise BenchError(f"{path}, row {number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}, row {number}: not a number: {' '.join(fields)}")
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}, row {number}: non-finite value")
+        rows.append(values)
+
+    table = np.array(rows)
+    columns = {name: table[:, header.index(name)] for name in names}
+
+    scale = columns[names[0]]
+    if np.any(np.diff(scale) <= 0):
+        raise BenchError(f"{path}: {names[0]} is not increasing")
+    return columns
