@@ -32,6 +32,7 @@ C {iopin.sym} 40 -640 2 0 {name=p3 lab=stage1}
 C {iopin.sym} 40 -610 2 0 {name=p4 lab=pbias}
 C {iopin.sym} 40 -580 2 0 {name=p5 lab=out}
 C {iopin.sym} 40 -550 2 0 {name=p13 lab=vss_sink}
+C {iopin.sym} 40 -520 2 0 {name=p15 lab=miller}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -460 0 0 {name=Msource
 l=3u
 w=300u
