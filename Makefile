@@ -37,7 +37,44 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test pending signoff
+check: test pending signoff rules
 
 clean:
 	rm -rf build
+
+# Sweeps outside CI, each with its own configuration written from $(CONFIG)
+SWEEPS := build/signoff_sweeps
+SWEEP_JOBS ?= 3
+
+.PHONY: crossings trips rules
+
+# FAIL (exit 1) is an outcome the table shows, so only an error stops the target
+crossings: netlist
+	$(PYTHON) sweeps/configure.py crossings
+	signoff run sweeps/crossings.toml -j $(SWEEP_JOBS) --out $(SWEEPS)/crossings || [ $$? -eq 1 ]
+	$(PYTHON) sweeps/tables.py crossings --run $(SWEEPS)/crossings --output doc/crossings.md
+
+trips: netlist
+	$(PYTHON) sweeps/configure.py trips
+	signoff run sweeps/trips.toml -j $(SWEEP_JOBS) --out $(SWEEPS)/trips || [ $$? -eq 1 ]
+	$(PYTHON) sweeps/tables.py trips --run $(SWEEPS)/trips --output doc/trips.md
+
+# LU.b and wide-metal spacing on the drawn core
+rules:
+	$(PYTHON) layout/rules.py build/buffer_core.gds
+
+# Drawn core: Magic in batch, then the EXTBlock that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout picture
+
+# always redrawn, since a fault patch may leave the script older than the GDS
+layout: netlist
+	@mkdir -p build/magic
+	cd build/magic && rm -f *.mag && echo 'source $(CURDIR)/layout/buffer_core.tcl; gds write $(CURDIR)/build/buffer_core.gds; quit -noprompt' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
+	@! grep -i 'error' build/magic/magic.log || { echo "Magic failed, see build/magic/magic.log" >&2; exit 1; }
+	$(PYTHON) layout/extblock.py build/buffer_core.gds
+
+picture: layout
+	klayout -zz -rd gds=build/buffer_core.gds -rd png=doc/layout.png -r layout/picture.py

@@ -31,7 +31,9 @@ wrdata function_tran.txt v(far) v(dac) i(vpull_up) i(vpull_down)
 meas tran power_up_level find v(out) at=29.9u
 echo "power_up_level_v = $&power_up_level"
 
-* static transfer for the offset at each level
+* static transfer for the offset at each level, from the circuit as written
+* (flat supply and reference) because the ramps confuse the sweep's first point
+reset
 dc vdac 0.2 1.5 0.01
 wrdata function_dc.txt v(out)
 .endc

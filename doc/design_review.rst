@@ -96,6 +96,66 @@ named, on the schematic. Runs that belong to later work are marked
        0.0025 uA on the schematic); the slow ramp that prints both trip
        voltages for each sample is *not yet run*
 
+   * - M10 fights the pull-up on every full-scale rise
+     - Settle bench, tt: the pull-up peaks near 2 mA and M10 at 1.21 mA. Of
+       the pull-up's 2.0 nC, 1.1 nC goes through M10, stage1 peaks 0.27 V
+       above rest and walks back for 1.5 us, and the rise takes 3.42 us.
+     - major
+     - A Miller hold in the charge comparator. While the pull-up conducts, a
+       transconductor fed by one pull-up finger holds miller at a replica of
+       M10's rest voltage, from both sides.
+     - settle bench in CI at all five corners, rows stage1_rise_peak,
+       m10_rise_charge and supply_rise_charge (limits 150 mV, 0.2 nC and 1.4),
+       and the crossing runs
+   * - A fixed copy of the pull-up current cannot return Cc's charge at every
+       corner
+     - Miller must lose Cc dV = 6.5 pC less I T from the first stage, and T
+       moves with the corner. Stage1 also steps by Rz I when the first stage
+       starts or stops slewing.
+     - major
+     - The hold is fed back on miller, so its current follows what Cc needs.
+       Its tail follows the pull-up, so it is off at rest and adds only the
+       0.76 uA of its replica branch. A one-sided sink, a switched tail and a
+       hold on stage1 were tried first and are kept as failure notes.
+     - settle bench at the five corners and the nine crossings, function bench
+       opposite-driver charge
+   * - The model had neither Rz's node nor the relief
+     - With stage1 as the only state the model cannot show the step through
+       Rz or the walk back, which alone is 18 to 22% of the rise.
+     - major
+     - Stage1 and miller become model states, with the hold's current taken
+       from a block simulation.
+     - model bench, *not yet run* (the model is not built yet)
+   * - The extracted core breaks the device probes
+     - The settle bench read M10 through a device probe, which a flat
+       extraction renumbers. The wire loads would also appear in the LVS
+       reference only.
+     - major
+     - M10's source has its own pin (vss_sink) with a 0 V source in the
+       bench, no figure rests on a device probe, and the cap_cpara loads left
+       the leaf schematics when the core was drawn.
+     - whole ``signoff run`` on the extracted core, every settle figure printed
+   * - The crossing runs left out fast and hot at low supply
+     - The specification names this crossing and the plan ran ff only at
+       3.6 V.
+     - minor
+     - ff at 3.0 V and 85 C with bcs passives joins the crossings, nine in
+       all.
+     - ``make crossings`` (doc/crossings.md)
+   * - Cross conduction was printed but gated nothing
+     - Function bench, ff_hot: a 0.27 V fall let the pull-up conduct 1.4 pC,
+       and no row would fail if that grew.
+     - minor
+     - The charge through the opposite driver is held at 1% of each line's
+       C dV as the row cross_conduction at every corner. The drivers carry
+       source degeneration and the discharge dI is 33% of kI/2.
+     - function bench in CI at the five corners, and the crossing runs
+   * - Every deck repeats the supply, reference, DAC and ladder
+     - Seven decks carried the same lines.
+     - minor
+     - One fixture, benches/channel.spice, included by every deck.
+     - none, a matter of structure
+
 The reviewers also worked these cases and found them sound: the comparators
 copy the right branch and trip the right driver, the DAC source into the
 pair's gate adds only a few ns, feedback from the near end suits the far-end

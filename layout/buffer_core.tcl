@@ -1,0 +1,570 @@
+# buffer_core, drawn with the kit's device generators and wired by straight runs
+load buffer_core -silent
+box 0 0 0 0
+
+# Helpers
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# one straight piece of a net, square ends half a width past its end points
+proc run {net layer x1 y1 x2 y2 {width 0.5}} {
+    set half [expr {$width / 2.0}]
+    if {$x1 != $x2 && $y1 != $y2} {
+        error "run $net from ($x1, $y1) to ($x2, $y2) is not straight"
+    }
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# stacked vias from metal low to metal high, cut area size by size
+proc via {low high x y {size 0.3} {height ""}} {
+    if {$height eq ""} {set height $size}
+    set dx [expr {$size / 2.0}]
+    set dy [expr {$height / 2.0}]
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level [expr {$x - $dx - 0.05}] [expr {$y - $dy - 0.05}] \
+            [expr {$x + $dx + 0.05}] [expr {$y + $dy + 0.05}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+}
+
+# a tap of diffusion type with its contacts and metal1, tied up to metal2 if asked
+proc tap_strip {diffusion contact x1 y1 x2 y2 {tie 0}} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    if {$tie} {
+        rect via1 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    }
+}
+
+proc label_net {net layer x y} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $net c $layer
+}
+
+# Devices
+
+# Places a generated device with its outline's lower left corner at (x, y), and
+# notes where its terminals are: diffusion centres, gate contact row, resistor heads.
+proc place {name device x y args} {
+    box size 0 0
+    box position [snap $x]um [snap $y]um
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    move to [snap $x]um [snap $y]um
+    select cell $name
+    set outline [box values]
+    set ::box_of($name) $outline
+    set cell [instance list celldef $name]
+    load $cell
+    select top cell
+    set inner [box values]
+    set dx [expr {[lindex $outline 0] - [lindex $inner 0]}]
+    set dy [expr {[lindex $outline 1] - [lindex $inner 1]}]
+    set found {}
+    set index [port first]
+    while {$index >= 0} {
+        set text [port $index name]
+        findlabel $text
+        set at [box values]
+        dict set found $text [list [expr {[lindex $at 0] + $dx}] [expr {[lindex $at 1] + $dy}]]
+        set index [port $index next]
+    }
+    load buffer_core
+    set ::terminals_of($name) $found
+    if {[dict exists $found D0] || [dict exists $found D]} {
+        set nf [dict get $args nf]
+        set first [dict get $found [expr {[dict exists $found D0] ? "D0" : "D"}]]
+        set second [dict get $found [expr {[dict exists $found S1] ? "S1" : "S"}]]
+        set pitch [expr {[lindex $second 0] - [lindex $first 0]}]
+        set ::diffusions_of($name) {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend ::diffusions_of($name) [snap [expr {[lindex $first 0] + $k * $pitch}]]
+        }
+        set ::gates_of($name) {}
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend ::gates_of($name) [snap [expr {[lindex $first 0] + ($k + 0.5) * $pitch}]]
+        }
+        set ::center_of($name) [snap [lindex $first 1]]
+        set gate [dict get $found [expr {[dict exists $found G] ? "G" : "G0"}]]
+        set ::gate_y_of($name) [snap [lindex $gate 1]]
+    }
+    return $outline
+}
+
+proc diffusion {name k} {return [lindex $::diffusions_of($name) $k]}
+proc gate {name k} {return [lindex $::gates_of($name) $k]}
+proc head {name pin} {return [dict get $::terminals_of($name) $pin]}
+
+# PMOS sources
+
+# Every PMOS source is a multiple of the 4u/3u finger on pbias. One row would
+# be over 450 um long beside a core of about 130 um, so the array is folded
+# into four rows of the same pitch, each ended by dummies. The big devices are
+# spread over all rows and the diode sits in the second row.
+# Each piece lists its fingers and its drain net. A piece whose drain is vdd is
+# shorted, gate included: the spare pair in the last row is kept for the Miller
+# relief's pbias source, which takes its drain net and the track slot "relief".
+set unit {w 4 l 3 guard 0 viagate 0 conn_gates 1 topc 0 botc 1}
+set array_left 8.0
+set array_rows {
+    120.5 {{m9_a 19 out} {tail_a 8 tail} {charge_reference_a 5 up_gate}}
+    109.5 {{m9_b 19 out} {tail_b 7 tail} {diode 5 iref}}
+    98.5  {{m9_c 19 out} {tail_c 7 tail} {discharge_reference 6 reference}}
+    87.5  {{m9_d 18 out} {tail_d 8 tail} {charge_reference_b 4 up_gate} {relief_source 2 vdd}}
+}
+set track_slot {out 3.2 tail 4.3 up_gate 5.4 iref 5.4 reference 5.4 relief 6.5}
+set spine_x {pbias 13.84 tail 30.0 up_gate 50.0 reference 53.0}
+set gap 1.84
+set array_right 0
+
+set row_number 0
+foreach {middle pieces} $array_rows {
+    incr row_number
+    set bus [expr {$middle - 3.25}]
+    set x $array_left
+    set row {}
+    foreach piece [list {dummy_left 1 vdd} {*}$pieces {dummy_right 1 vdd}] {
+        lassign $piece kind fingers drain
+        set name [expr {[string match dummy* $kind] ? "${kind}_$row_number" : $kind}]
+        set outline [place $name sg13_hv_pmos $x [expr {$middle - 2.62}] {*}$unit nf $fingers]
+        set x [expr {[lindex $outline 2] + $gap}]
+        lappend row $name $drain
+        # drains up to their track, sources down to the vdd bus
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set at [diffusion $name $k]
+            if {$k % 2 == 0 && $drain ne "vdd"} {
+                set track [expr {$middle + [dict get $track_slot $drain]}]
+                run $drain metal2 $at $middle $at $track 0.3
+                via 2 3 $at $track
+                dict lappend drains($middle) $drain $at
+            } else {
+                run vdd metal2 $at $middle $at $bus 0.3
+            }
+        }
+    }
+    set array_right [expr {max($array_right, $x - $gap)}]
+
+    # gate rows: pbias bridged from piece to piece, the diode on its own
+    set previous ""
+    foreach {name drain} $row {
+        set gate_y $gate_y_of($name)
+        if {$drain eq "vdd"} {
+            run vdd metal1 [gate $name 0] $gate_y [gate $name 0] $bus 0.3
+            set previous ""
+            continue
+        }
+        set net [expr {$drain eq "iref" ? "iref" : "pbias"}]
+        if {$previous ne "" && [lindex $previous 1] eq $net} {
+            run $net metal1 [lindex $previous 0] $gate_y [diffusion $name 0] $gate_y 0.16
+        }
+        set previous [list [lindex $diffusions_of($name) end] $net]
+    }
+
+    # pbias enters each row at its left end
+    set first [lindex $row 2]
+    set gate_y $gate_y_of($first)
+    set pbias_x [dict get $spine_x pbias]
+    run pbias metal1 $pbias_x $gate_y [diffusion $first 0] $gate_y 0.16
+    via 1 4 $pbias_x $gate_y
+
+    # tap and vdd bus
+    tap_strip hvnsd hvnsc [expr {$array_left - 7.0}] [expr {$bus - 0.3}] [expr {$x - $gap}] [expr {$bus + 0.3}] 1
+    run vdd metal2 0 $bus [expr {$x - $gap}] $bus 1.0
+}
+
+# drain tracks, each from the spine or its first drain to its last drain
+foreach {middle pieces} $array_rows {
+    foreach {net places} $drains($middle) {
+        set y [expr {$middle + [dict get $track_slot $net]}]
+        set from [tcl::mathfunc::min {*}$places]
+        set to [tcl::mathfunc::max {*}$places]
+        if {[dict exists $spine_x $net]} {
+            set from [expr {min($from, [dict get $spine_x $net])}]
+            set to [expr {max($to, [dict get $spine_x $net])}]
+        }
+        if {$net eq "out"} {set to [expr {$array_right + 2.0}]}
+        if {$net eq "iref"} {set from 3.5}
+        run $net metal3 $from $y $to $y
+    }
+}
+
+# one well under the whole array and the bias resistor
+set array_bottom [expr {[lindex $array_rows end-1] - 4.35}]
+set array_top [expr {[lindex $array_rows 0] + 2.62}]
+rect nwell [expr {$array_left - 7.8}] $array_bottom [expr {$array_right + 0.8}] $array_top
+
+# diode gate to its own drain track, up through the gap before the last dummy
+set diode_gate_x [expr {[lindex $diffusions_of(diode) end] + 1.69}]
+set iref_y [expr {$center_of(diode) + [dict get $track_slot iref]}]
+run iref metal1 [lindex $diffusions_of(diode) end] $gate_y_of(diode) $diode_gate_x $gate_y_of(diode) 0.16
+via 1 2 $diode_gate_x $gate_y_of(diode)
+run iref metal2 $diode_gate_x $gate_y_of(diode) $diode_gate_x $iref_y 0.3
+via 2 3 $diode_gate_x $iref_y
+run iref metal3 [diffusion diode 0] $iref_y $diode_gate_x $iref_y
+
+# bias resistor from iref to pbias, over the array's well
+place bias_resistor rppd 3.0 96.2 w 1 l 8 bar 0 guard 0
+lassign [head bias_resistor R1] iref_x resistor_top
+lassign [head bias_resistor R2] pbias_x resistor_bottom
+via 2 3 $iref_x $resistor_top
+run iref metal3 $iref_x $resistor_top $iref_x $iref_y
+via 2 4 $pbias_x $resistor_bottom
+run pbias metal4 $pbias_x $resistor_bottom [dict get $spine_x pbias] $resistor_bottom
+
+# array spines
+set pbias_spine [dict get $spine_x pbias]
+set top_middle [lindex $array_rows 0]
+set bottom_middle [lindex $array_rows end-1]
+run pbias metal4 $pbias_spine $gate_y_of(m9_d) $pbias_spine $gate_y_of(m9_a)
+set out_spine [expr {$array_right + 2.0}]
+foreach {middle pieces} $array_rows {
+    via 3 4 $out_spine [expr {$middle + [dict get $track_slot out]}]
+    via 3 4 [dict get $spine_x tail] [expr {$middle + [dict get $track_slot tail]}]
+}
+foreach name {charge_reference_a charge_reference_b} {
+    via 3 4 [dict get $spine_x up_gate] [expr {$center_of($name) + [dict get $track_slot up_gate]}]
+}
+via 3 4 [dict get $spine_x reference] [expr {$center_of(discharge_reference) + [dict get $track_slot reference]}]
+run vdd metal2 0.5 [expr {$top_middle - 3.25}] 0.5 [expr {$bottom_middle - 3.25}] 1.0
+
+# NMOS mirror
+
+# The load mirror's diode and load fingers (3u/10u) share the row with the two
+# comparator copies, in the order diode, charge copy, load, load, discharge
+# copy, diode. Each piece lists the nets of its diffusions.
+set mirror_y 76.0
+set mirror_unit {w 3 l 10 guard 0 viagate 0 conn_gates 1 topc 0 botc 1}
+set mirror_pieces {
+    mirror_dummy_left 1 {vss vss}
+    diode_charge_copy 2 {mirror vss charge_copy}
+    load 2 {stage1 vss stage1}
+    discharge_copy_diode 2 {down_gate vss mirror}
+    mirror_dummy_right 1 {vss vss}
+}
+set mirror_slot {mirror 2.5 stage1 3.6 charge_copy 4.7 down_gate 5.8}
+set spine_x [dict merge $spine_x {mirror 39.0 stage1 41.0 charge_copy 44.0 down_gate 46.0 vss 60.0}]
+set mirror_bus [expr {$mirror_y - 2.85}]
+set x 10.0
+set mirror_drains {}
+foreach {name fingers nets} $mirror_pieces {
+    set outline [place $name sg13_hv_nmos $x [expr {$mirror_y - 1.87}] {*}$mirror_unit nf $fingers]
+    set x [expr {[lindex $outline 2] + 2.0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set at [diffusion $name $k]
+        set net [lindex $nets $k]
+        if {$net eq "vss"} {
+            run vss metal2 $at $mirror_y $at $mirror_bus 0.3
+        } else {
+            set track [expr {$mirror_y + [dict get $mirror_slot $net]}]
+            run $net metal2 $at $mirror_y $at $track 0.3
+            via 2 3 $at $track
+            dict lappend mirror_drains $net $at
+        }
+    }
+}
+set mirror_right [expr {$x - 2.0}]
+
+# gates on mirror, bridged across the three pieces; dummies to their tap
+foreach {left right} {diode_charge_copy load load discharge_copy_diode} {
+    run mirror metal1 [lindex $diffusions_of($left) end] $gate_y_of($left) [diffusion $right 0] $gate_y_of($left) 0.16
+}
+foreach name {mirror_dummy_left mirror_dummy_right} {
+    run vss metal1 [gate $name 0] $gate_y_of($name) [gate $name 0] $mirror_bus 0.3
+}
+set diode_x [expr {([lindex $diffusions_of(diode_charge_copy) end] + [diffusion load 0]) / 2.0}]
+set mirror_track [expr {$mirror_y + [dict get $mirror_slot mirror]}]
+via 1 3 $diode_x $gate_y_of(load)
+run mirror metal3 $diode_x $gate_y_of(load) $diode_x $mirror_track
+dict lappend mirror_drains mirror $diode_x
+
+foreach {net places} $mirror_drains {
+    set y [expr {$mirror_y + [dict get $mirror_slot $net]}]
+    lappend places [dict get $spine_x $net]
+    run $net metal3 [tcl::mathfunc::min {*}$places] $y [tcl::mathfunc::max {*}$places] $y
+    via 3 4 [dict get $spine_x $net] $y
+}
+
+# substrate tap and vss bus
+tap_strip hvpsd hvpsc 9.0 [expr {$mirror_bus - 0.3}] [expr {$mirror_right + 1.0}] [expr {$mirror_bus + 0.3}] 1
+run vss metal2 9.0 $mirror_bus [expr {$mirror_right + 1.0}] $mirror_bus 1.0
+
+# Input pair
+
+# Common-centroid quad: the upper row holds Minp then Minn, the lower row
+# Minn then Minp, each side of eight 10u/1u fingers on shared tail sources,
+# with a dummy finger (gate, source and drain on tail) at each end.
+set pair_left 10.0
+set upper_y 60.1
+set lower_y 47.66
+set pair_unit {w 10 l 1 nf 18 guard 0 viagate 0 conn_gates 0 topc 1 botc 1}
+set upper_nets {tail tail stage1 tail stage1 tail stage1 tail stage1 tail mirror tail mirror tail mirror tail mirror tail tail}
+set lower_nets {tail tail mirror tail mirror tail mirror tail mirror tail stage1 tail stage1 tail stage1 tail stage1 tail tail}
+set pair_slot {mirror 6.3 stage1 7.4 tail 8.5}
+place pair_upper sg13_hv_pmos $pair_left [expr {$upper_y - 5.62}] {*}$pair_unit
+place pair_lower sg13_hv_pmos $pair_left [expr {$lower_y - 5.62}] {*}$pair_unit
+
+foreach {name middle side nets} [list pair_upper $upper_y 1 $upper_nets pair_lower $lower_y -1 $lower_nets] {
+    set pair_tracks {}
+    for {set k 0} {$k <= 18} {incr k} {
+        set at [diffusion $name $k]
+        set net [lindex $nets $k]
+        set track [expr {$middle + $side * [dict get $pair_slot $net]}]
+        run $net metal2 $at $middle $at $track 0.3
+        via 2 3 $at $track
+        dict lappend pair_tracks $net $at
+    }
+    foreach {net places} $pair_tracks {
+        set y [expr {$middle + $side * [dict get $pair_slot $net]}]
+        lappend places [dict get $spine_x $net]
+        run $net metal3 [tcl::mathfunc::min {*}$places] $y [tcl::mathfunc::max {*}$places] $y
+        via 3 4 [dict get $spine_x $net] $y
+    }
+    # dummy gates tied to the outer tail diffusions
+    set pad [expr {$middle + $side * 5.22}]
+    set strip [expr {$middle + $side * 4.4}]
+    rect metal1 [expr {[diffusion $name 0] - 0.13}] $strip [expr {[gate $name 0] + 0.3}] [expr {$pad + $side * 0.13}]
+    rect metal1 [expr {[diffusion $name 18] + 0.13}] $strip [expr {[gate $name 17] - 0.3}] [expr {$pad + $side * 0.13}]
+}
+
+# gate bars: inp on the outer edges, inn in the middle channel
+set upper_top [expr {$upper_y + 5.22}]
+set upper_bottom [expr {$upper_y - 5.22}]
+set lower_top [expr {$lower_y + 5.22}]
+set lower_bottom [expr {$lower_y - 5.22}]
+set channel [expr {($upper_y + $lower_y) / 2.0}]
+set inp_x 3.0
+set inn_x 5.5
+
+# A bar on the pads' centre line would come within 0.18 um of the contact
+# strips below them, so each bar and its via sit on the pads' outer half.
+proc bar {net name first last pad side} {
+    set y [expr {$pad + $side * 0.015}]
+    run $net metal1 [gate $name $first] $y [gate $name $last] $y 0.23
+}
+bar inp pair_upper 1 8 $upper_top 1
+bar inn pair_upper 9 16 $upper_bottom -1
+bar inn pair_lower 1 8 $lower_top 1
+bar inp pair_lower 9 16 $lower_bottom -1
+set upper_top [expr {$upper_top + 0.15}]
+set upper_bottom [expr {$upper_bottom - 0.15}]
+set lower_top [expr {$lower_top + 0.15}]
+set lower_bottom [expr {$lower_bottom - 0.15}]
+
+foreach {x y end} [list [gate pair_upper 1] $upper_top [expr {$upper_y + 9.6}] \
+                        [gate pair_lower 16] $lower_bottom [expr {$lower_y - 9.6}]] {
+    via 1 2 $x $y
+    run inp metal2 $x $y $x $end 0.3
+    via 2 3 $x $end
+    run inp metal3 $x $end $inp_x $end
+    via 3 4 $inp_x $end
+}
+run inp metal4 $inp_x [expr {$lower_y - 9.6}] $inp_x [expr {$upper_y + 9.6}]
+
+via 1 2 [gate pair_upper 9] $upper_bottom
+run inn metal2 [gate pair_upper 9] $upper_bottom [gate pair_upper 9] $channel 0.3
+via 1 2 [gate pair_lower 8] $lower_top
+run inn metal2 [gate pair_lower 8] $lower_top [gate pair_lower 8] $channel 0.3
+run inn metal2 [gate pair_upper 9] $channel $inn_x $channel 0.3
+via 2 4 $inn_x $channel
+
+# well and taps of the pair
+set pair_right [lindex $box_of(pair_upper) 2]
+foreach y [list [expr {$upper_y + 10.6}] [expr {$lower_y - 10.6}]] {
+    tap_strip hvnsd hvnsc [expr {$pair_left - 0.5}] [expr {$y - 0.3}] [expr {$pair_right + 0.5}] [expr {$y + 0.3}] 1
+    run vdd metal2 0.5 $y [expr {$pair_right + 0.5}] $y 0.6
+}
+rect nwell [expr {$pair_left - 1.3}] [expr {$lower_y - 11.7}] [expr {$pair_right + 1.3}] [expr {$upper_y + 11.7}]
+run vdd metal2 0.5 [expr {$bottom_middle - 3.25}] 0.5 [expr {$lower_y - 10.6}] 1.0
+
+# spines from the array and the mirror row down to the pair
+run tail metal4 [dict get $spine_x tail] [expr {$top_middle + [dict get $track_slot tail]}] [dict get $spine_x tail] [expr {$lower_y - 8.5}]
+run mirror metal4 [dict get $spine_x mirror] [expr {$mirror_y + 2.5}] [dict get $spine_x mirror] [expr {$lower_y - 6.3}]
+
+# Output stage, drivers and lock-outs
+
+# The drivers take up to 3 mA, so out and each driver supply are 3 um (out)
+# or 2.5 um (supplies) of metal3. A driver's straps are as wide as its finger
+# pitch allows: 0.5 um in the pull-up and 1 um in the pull-down, whose single
+# finger carries its whole current.
+set out_y 2.5
+set supply_y 6.5
+set line_y {stage1 33.0 down_gate 31.0 up_gate 29.0 charge_copy 27.0 reference 25.0 vss 23.0}
+run out metal3 12.0 $out_y $out_spine $out_y 3.0
+
+# a strap from a diffusion down to a bus; wider straps lean away from the gate
+proc down_to {net name k y {width 0.3} {lean 0.0}} {
+    set at [expr {[diffusion $name $k] + $lean}]
+    run $net metal2 $at $::center_of($name) $at $y $width
+    via 2 3 $at $y $width 1.6
+}
+
+proc up_to_line {net x from} {
+    set y [dict get $::line_y $net]
+    run $net metal2 $x $from $x $y 0.3
+    via 2 3 $x $y
+    dict lappend ::line_ends $net $x
+}
+
+# A ring from the generator would sit too close to the gate contacts for a
+# via, so each device gets a tap strip of its own on its left instead.
+proc tap {name diffusion contact y1 y2} {
+    set x [expr {[lindex $::box_of($name) 0] - 1.3}]
+    tap_strip $diffusion $contact [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    return $x
+}
+
+# a PMOS of its own well: the device's well widened over its tap
+proc own_well {name tap_x y1 y2} {
+    lassign $::box_of($name) left bottom right top
+    rect nwell [expr {$tap_x - 1.0}] [expr {min($bottom, $y1 - 0.8)}] $right [expr {max($top, $y2 + 0.8)}]
+}
+
+set line_ends {}
+set device_unit {guard 0 viagate 0 conn_gates 1}
+
+place m10 sg13_hv_nmos 12.0 9.0 w 10 l 0.5 nf 16 {*}$device_unit topc 1 botc 0
+for {set k 0} {$k <= 16} {incr k} {
+    if {$k % 2 == 0} {down_to out m10 $k $out_y 0.4} else {down_to vss_sink m10 $k $supply_y 0.4}
+}
+run vss_sink metal3 [diffusion m10 1] $supply_y [diffusion m10 15] $supply_y 2.5
+via 1 2 [gate m10 8] [expr {$gate_y_of(m10) + 0.15}]
+up_to_line stage1 [gate m10 8] [expr {$gate_y_of(m10) + 0.15}]
+set tap_x [tap m10 hvpsd hvpsc 9.0 [expr {$gate_y_of(m10) + 0.3}]]
+via 1 2 $tap_x [expr {$gate_y_of(m10)}]
+up_to_line vss $tap_x $gate_y_of(m10)
+
+place pull_down sg13_hv_nmos 31.5 9.0 w 4 l 0.45 nf 1 {*}$device_unit topc 1 botc 0
+down_to out pull_down 0 $out_y 1.0 -0.35
+down_to vss_aux pull_down 1 $supply_y 1.0 0.35
+run vss_aux metal3 [diffusion pull_down 0] $supply_y [diffusion pull_down 1] $supply_y 2.5
+via 1 2 [gate pull_down 0] [expr {$gate_y_of(pull_down) + 0.15}]
+up_to_line down_gate [gate pull_down 0] [expr {$gate_y_of(pull_down) + 0.15}]
+set tap_x [tap pull_down hvpsd hvpsc 9.0 [expr {$gate_y_of(pull_down) + 0.3}]]
+via 1 2 $tap_x $gate_y_of(pull_down)
+up_to_line vss $tap_x $gate_y_of(pull_down)
+
+place pull_up sg13_hv_pmos 37.0 9.0 w 3.5 l 0.45 nf 4 {*}$device_unit topc 1 botc 0
+foreach k {0 2 4} {down_to out pull_up $k $out_y 0.5}
+foreach k {1 3} {down_to vdd_aux pull_up $k $supply_y 0.5}
+set tap_x [tap pull_up hvnsd hvnsc 9.6 [expr {$gate_y_of(pull_up) + 0.3}]]
+own_well pull_up $tap_x 9.6 [expr {$gate_y_of(pull_up) + 0.3}]
+via 1 2 $tap_x 10.0
+run vdd_aux metal2 $tap_x 10.0 $tap_x $supply_y 0.3
+via 2 3 $tap_x $supply_y 0.3 1.6
+run vdd_aux metal3 $tap_x $supply_y [diffusion pull_up 4] $supply_y 2.5
+set pull_up_gate [gate pull_up 1]
+via 1 2 $pull_up_gate [expr {$gate_y_of(pull_up) + 0.15}]
+run up_gate metal2 $pull_up_gate [expr {$gate_y_of(pull_up) + 0.15}] $pull_up_gate [dict get $line_y up_gate] 0.3
+via 2 3 $pull_up_gate [dict get $line_y up_gate]
+dict lappend line_ends up_gate $pull_up_gate
+
+# charge lock-out in a well of its own on up_gate, gate from below
+set low_y 5.0
+place charge_lock sg13_hv_pmos 46.5 9.0 w 4 l 0.5 nf 1 {*}$device_unit topc 0 botc 1
+up_to_line charge_copy [diffusion charge_lock 0] $center_of(charge_lock)
+up_to_line up_gate [diffusion charge_lock 1] $center_of(charge_lock)
+set tap_top [lindex $box_of(charge_lock) 3]
+set tap_x [tap charge_lock hvnsd hvnsc 9.6 $tap_top]
+own_well charge_lock $tap_x 9.6 $tap_top
+via 1 2 $tap_x [expr {$tap_top - 0.4}]
+up_to_line up_gate $tap_x [expr {$tap_top - 0.4}]
+set gate_low [expr {$gate_y_of(charge_lock) - 0.15}]
+via 1 2 [gate charge_lock 0] $gate_low
+run down_gate metal2 [gate charge_lock 0] $gate_low [gate charge_lock 0] $low_y 0.3
+via 2 3 [gate charge_lock 0] $low_y
+run down_gate metal3 [gate charge_lock 0] $low_y [dict get $spine_x down_gate] $low_y
+via 3 4 [dict get $spine_x down_gate] $low_y
+
+# discharge lock-out
+place discharge_lock sg13_hv_nmos 54.5 9.0 w 2 l 0.5 nf 1 {*}$device_unit topc 0 botc 1
+set tap_top [lindex $box_of(discharge_lock) 3]
+set tap_x [tap discharge_lock hvpsd hvpsc 9.0 $tap_top]
+via 1 2 $tap_x [expr {$tap_top - 0.4}]
+up_to_line vss $tap_x [expr {$tap_top - 0.4}]
+up_to_line reference [diffusion discharge_lock 0] $center_of(discharge_lock)
+up_to_line down_gate [diffusion discharge_lock 1] $center_of(discharge_lock)
+set gate_low [expr {$gate_y_of(discharge_lock) - 0.15}]
+via 1 2 [gate discharge_lock 0] $gate_low
+run up_gate metal2 [gate discharge_lock 0] $gate_low [gate discharge_lock 0] $low_y 0.3
+via 2 3 [gate discharge_lock 0] $low_y
+run up_gate metal3 [gate discharge_lock 0] $low_y [dict get $spine_x up_gate] $low_y
+via 3 4 [dict get $spine_x up_gate] $low_y
+
+# Miller network: Rz in two segments, Cc as four units
+
+# The area between the pair and Rz (x 42 to 64 um, y 36 to 70 um) is kept for
+# the Miller relief's devices; only metal4 spines and the vss spine cross it.
+
+place rz_1 rppd 66.5 8.0 w 0.5 l 50 bar 0 guard 0
+place rz_2 rppd 68.5 8.0 w 0.5 l 50 bar 0 guard 0
+lassign [head rz_1 R1] x1 y1
+lassign [head rz_2 R1] x2 y2
+run rz_middle metal1 $x1 $y1 $x2 $y2 0.3
+run rz_middle metal2 $x1 $y1 $x2 $y2 0.3
+lassign [head rz_1 R2] stage1_x stage1_y
+via 2 4 $stage1_x $stage1_y
+run stage1 metal4 $stage1_x $stage1_y $stage1_x [dict get $line_y stage1]
+via 3 4 $stage1_x [dict get $line_y stage1]
+dict lappend line_ends stage1 $stage1_x
+lassign [head rz_2 R2] miller_x miller_y
+via 2 5 $miller_x $miller_y
+rect metal5 [expr {$miller_x - 0.9}] [expr {$miller_y - 0.9}] [expr {$miller_x + 0.9}] [expr {$miller_y + 0.9}]
+rect metal6 [expr {$miller_x - 0.9}] [expr {$miller_y - 0.9}] [expr {$miller_x + 0.9}] [expr {$miller_y + 0.9}]
+rect via5 [expr {$miller_x - 0.45}] [expr {$miller_y - 0.45}] [expr {$miller_x + 0.45}] [expr {$miller_y + 0.45}]
+
+# Cc bottom plates on out, top plates on miller
+lassign [place cc cap_cmim 73.0 5.0 w 29 l 29 nx 2 ny 2] cc_left cc_bottom cc_right cc_top
+set plate_y [expr {$cc_bottom + 15.4}]
+run miller metal6 $miller_x $miller_y $miller_x $plate_y 2.0
+run miller metal6 $miller_x $plate_y [expr {$cc_left + 45.9}] $plate_y 2.0
+rect metal5 [expr {$cc_left + 30.0}] [expr {$cc_bottom + 1.0}] [expr {$cc_left + 31.2}] [expr {$cc_top - 1.0}]
+rect metal5 [expr {$cc_right - 1.0}] [expr {$cc_bottom + 2.0}] [expr {$out_spine + 1.0}] [expr {$cc_bottom + 6.0}]
+via 4 5 $out_spine [expr {$cc_bottom + 4.0}] 1.0 3.0
+run out metal4 $out_spine [expr {$top_middle + [dict get $track_slot out]}] $out_spine $out_y 1.0
+via 3 4 $out_spine $out_y 1.0 2.0
+
+# lines of the comparators and their spines
+foreach {net places} $line_ends {
+    set y [dict get $line_y $net]
+    set x [dict get $spine_x $net]
+    lappend places $x
+    run $net metal3 [tcl::mathfunc::min {*}$places] $y [tcl::mathfunc::max {*}$places] $y
+    if {$net eq "vss"} {via 2 3 $x $y} else {via 3 4 $x $y}
+}
+run stage1 metal4 [dict get $spine_x stage1] [expr {$mirror_y + 3.6}] [dict get $spine_x stage1] [dict get $line_y stage1]
+run charge_copy metal4 [dict get $spine_x charge_copy] [expr {$mirror_y + 4.7}] [dict get $spine_x charge_copy] [dict get $line_y charge_copy]
+run down_gate metal4 [dict get $spine_x down_gate] [expr {$mirror_y + 5.8}] [dict get $spine_x down_gate] $low_y
+run up_gate metal4 [dict get $spine_x up_gate] [expr {$center_of(charge_reference_a) + [dict get $track_slot up_gate]}] [dict get $spine_x up_gate] $low_y
+run reference metal4 [dict get $spine_x reference] [expr {$center_of(discharge_reference) + [dict get $track_slot reference]}] [dict get $spine_x reference] [dict get $line_y reference]
+run vss metal2 [dict get $spine_x vss] $mirror_bus [dict get $spine_x vss] [dict get $line_y vss] 1.0
+
+# Labels: ports, then the inner nets that the benches probe
+
+label_net inp metal4 $inp_x $channel
+label_net inn metal4 $inn_x $channel
+label_net out metal3 [expr {$out_spine - 2.0}] $out_y
+label_net iref metal3 $iref_x $iref_y
+label_net vdd metal2 0.5 100.0
+label_net vss metal2 [dict get $spine_x vss] 50.0
+label_net vdd_aux metal3 [diffusion pull_up 2] $supply_y
+label_net vss_aux metal3 [diffusion pull_down 0] $supply_y
+label_net vss_sink metal3 [diffusion m10 8] $supply_y
+label_net stage1 metal4 [dict get $spine_x stage1] 50.0
+label_net mirror metal4 [dict get $spine_x mirror] 50.0
+label_net pbias metal4 $pbias_spine 100.0
+label_net up_gate metal4 [dict get $spine_x up_gate] 50.0
+label_net down_gate metal4 [dict get $spine_x down_gate] 50.0
+label_net miller metal6 $miller_x [expr {$miller_y + 3.0}]
+label_net xpair_tail metal4 [dict get $spine_x tail] 50.0
