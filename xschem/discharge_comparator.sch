@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {discharge_comparator: pull-down driver with lock} 20 -720 0 0 0.3 0.3 {}
-T {6 fingers, k(I/2 - dI)} 340 -510 0 0 0.2 0.2 {}
+T {5 fingers, k(I/2 - dI), dI = 33% of kI/2} 340 -510 0 0 0.2 0.2 {}
 T {keeps pull-down off, no current} 350 -365 0 0 0.2 0.2 {}
 T {half-scale copy, one finger} 340 -210 0 0 0.2 0.2 {}
-T {sized to ladder slew current} 780 -350 0 0 0.2 0.2 {}
+T {1 kohm source degeneration} 780 -350 0 0 0.2 0.2 {}
 N 100 -560 300 -560 {lab=vdd}
 N 260 -560 260 -530 {lab=vdd}
 N 260 -500 280 -500 {lab=vdd}
@@ -28,8 +28,6 @@ N 100 -40 560 -40 {lab=vss}
 N 720 -380 720 -320 {lab=out}
 N 720 -380 840 -380 {lab=out}
 N 720 -290 780 -290 {lab=vss}
-N 720 -260 720 -220 {lab=vss_aux}
-N 720 -220 800 -220 {lab=vss_aux}
 C {iopin.sym} 40 -640 2 0 {name=p1 lab=vdd}
 C {iopin.sym} 40 -610 2 0 {name=p2 lab=vss}
 C {iopin.sym} 40 -580 2 0 {name=p3 lab=vss_aux}
@@ -40,8 +38,8 @@ C {iopin.sym} 40 -460 2 0 {name=p7 lab=down_gate}
 C {iopin.sym} 40 -430 2 0 {name=p8 lab=up_gate}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -500 0 0 {name=Mreference
 l=3u
-w=24u
-ng=6
+w=20u
+ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -64,7 +62,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -290 0 0 {name=Mpull
 l=0.45u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -80,4 +78,19 @@ C {lab_pin.sym} 160 -200 0 0 {name=p15 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 100 -40 0 0 {name=p16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 -380 2 0 {name=p17 sig_type=std_logic lab=out}
 C {lab_pin.sym} 780 -290 2 0 {name=p18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 -220 2 0 {name=p19 sig_type=std_logic lab=vss_aux}
+N 720 -260 720 -230 {lab=degenerated}
+C {sg13g2_pr/rppd.sym} 720 -200 0 0 {name=Rdegenerate
+w=4u
+l=15u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 720 -230 720 -250 {lab=degenerated}
+C {lab_pin.sym} 720 -250 3 0 {name=p134 sig_type=std_logic lab=degenerated}
+N 720 -170 720 -150 {lab=vss_aux}
+C {lab_pin.sym} 720 -150 1 0 {name=p135 sig_type=std_logic lab=vss_aux}
+N 700 -200 680 -200 {lab=vss}
+C {lab_pin.sym} 680 -200 0 0 {name=p136 sig_type=std_logic lab=vss}
