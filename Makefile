@@ -30,14 +30,16 @@ sim: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+# the channel's rows on the extracted core, then the drawn core's own checks
+signoff: netlist layout
 	signoff run $(CONFIG)
+	signoff run signoff/buffer_core.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test pending signoff rules
+check: test pending rules signoff
 
 clean:
 	rm -rf build
@@ -60,7 +62,7 @@ trips: netlist
 	$(PYTHON) sweeps/tables.py trips --run $(SWEEPS)/trips --output doc/trips.md
 
 # LU.b and wide-metal spacing on the drawn core
-rules:
+rules: layout
 	$(PYTHON) layout/rules.py build/buffer_core.gds
 
 # Drawn core: Magic in batch, then the EXTBlock that Magic leaves out

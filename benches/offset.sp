@@ -1,10 +1,10 @@
 input offset over the input range
-.include spice/column_buffer_low.spice
+.include spice/buffer_core.spice
 .include benches/channel.spice
 
 vdac dac 0 0.85
 
-xdut in out iref vdd 0 column_buffer_low
+xcore in out out iref vdd 0 vdd_aux vss_aux vss_sink buffer_core
 xload out far ladder
 
 .control
@@ -20,9 +20,9 @@ meas dc high_mv find offset_mv at=1.5
 echo "systematic_mv = $&systematic_mv"
 
 * headroom at the ends of the range
-let inp_vsd = v(xdut.xcore.xpair.tail) - v(xdut.xcore.stage1)
-let inn_vsd = v(xdut.xcore.xpair.tail) - v(xdut.xcore.mirror)
-let tail_vsd = v(vdd) - v(xdut.xcore.xpair.tail)
+let inp_vsd = v(xcore.xpair.tail) - v(xcore.stage1)
+let inn_vsd = v(xcore.xpair.tail) - v(xcore.mirror)
+let tail_vsd = v(vdd) - v(xcore.xpair.tail)
 meas dc inp_vsd_low find inp_vsd at=0.2
 meas dc inn_vsd_low find inn_vsd at=0.2
 meas dc tail_vsd_v find tail_vsd at=1.5

@@ -6,7 +6,7 @@ specification, the plan, the locked limits, the source papers and the PDK
 model files. They worked by hand calculation and ran no simulation. The table
 keeps each finding with its failing case, the fix, and the test or run that
 covers it. "CI" means the bench runs in every ``signoff run`` at the corners
-named, on the schematic. Runs that belong to later work are marked
+named, on the extracted core. Runs that belong to later work are marked
 *not yet run*.
 
 .. list-table::
@@ -23,22 +23,21 @@ named, on the schematic. Runs that belong to later work are marked
        pull-up lifts stage1 until M10 sinks its current, and stage1 then
        returns on the 2dI of the dead band edge, which takes 5 to 10 us.
      - blocker
-     - Cc is 5 pF (cap_cmim, 58 um square) with a 51 kohm rppd Rz. The
-       drivers are sized to the ladder's slew current rather than for
-       several mA, so stage1 stays near rest (see the notes on driver
-       strength and on the lock-out body effect).
+     - Cc is 5 pF (cap_cmim, four 29 um squares) with a 51 kohm rppd Rz. The
+       Miller hold keeps miller at rest while the pull-up conducts (see the
+       relief findings below).
      - settle bench in CI at all five corners, printing rise_us, fall_us,
-       stage1_rise_mv, stage1_fall_mv and sink_peak_ma; on the schematic
-       stage1 is within 14 mV (pull-up) and 87 mV (pull-down) of rest at
-       release, and the rise takes at most 3.55 us
+       stage1_rise_peak_mv, stage1_fall_mv and sink_peak_ma; extracted, the
+       rise takes at most 3.19 us and the fall 3.42 us (ss_hot)
    * - The ladder, not 100 pF, sets the phase margin
      - With Cc at 15 pF the ladder acts as about 570 pF at a 270 kHz
        crossover and leaves about 40 degrees.
      - blocker
      - The small Cc of the first finding with Rz on the 100 pF output pole.
      - stability bench in CI at all five corners, both loads, input at 0.2,
-       0.85 and 1.5 V; on the schematic at least 54.9 degrees lumped
-       (ss_cold) and 81.7 degrees into the ladder (ff_hot)
+       0.85 and 1.5 V, margin at every unity crossing; extracted, at least
+       56.7 degrees lumped (ss_cold) and 82.6 degrees into the ladder
+       (ff_hot)
    * - A driver's step across the first ladder resistor overruns the window
        between the comparators
      - A 2 mA pull-up lifts the near end by 0.2 V across the first 100 ohm
@@ -47,29 +46,29 @@ named, on the schematic. Runs that belong to later work are marked
      - major
      - Each comparator node drives its driver's gate directly. A lock-out
        device in each comparator (no static current) holds one gate off
-       while the other driver conducts.
+       while the other driver conducts. The drivers carry source
+       degeneration, and the discharge dI is 33% of kI/2.
      - settle and function benches in CI print the charge through the
        opposite driver (opposite_rise_pc, opposite_fall_pc,
        opposite_charge_pc); the function bench has steps from 20 mV to full
-       scale both ways and runs at all five corners. Open: at ff_hot the
-       0.27 V fall of the function bench lets the pull-up conduct briefly
-       (at most 40 uA, 1.4 pC in all), on the schematic
+       scale both ways and runs at all five corners; extracted, the largest
+       opposite charge is 0.15% of a line's C dV (ff_hot), held by the row
+       cross_conduction
    * - The 10 Mohm beside the reference sink raises every bias by a quarter
      - The diode carries about 1.26 uA, not 1 uA, and the channel would draw
        about 37.5 uA against the planned 32 uA.
      - major
      - Every ratio is set from the real 1.26 uA.
      - quiescent bench in CI at tt, printing ref_diode_ua beside supply_ua
-       (1.26 uA and 31.2 uA on the schematic)
+       (1.26 uA and 31.9 uA, extracted)
    * - The input pair has no headroom at 0.2 V with its bulk at its source
      - The pair's Vsd is -0.05 V at tt and -0.15 V with slow NMOS and fast
        PMOS.
      - major
      - The pair's bulk is at vdd.
      - offset bench in CI at all five corners, printing pair_vsd_v at 0.2 V
-       and tail_vsd_v at 1.5 V (at least 0.43 V and 0.55 V on the
-       schematic); the run at sf, 3.0 V and both temperatures is *not yet
-       run*
+       and tail_vsd_v at 1.5 V, and at the nine crossings of
+       ``make crossings``, sf at 3.0 V and both temperatures among them
    * - The model had no stage1 state and compared only the rise
      - The planned model gives about 3 us where the reviewed circuit takes 7
        to 11 us, and could pass gray levels that the transistors leave a
@@ -84,17 +83,18 @@ named, on the schematic. Runs that belong to later work are marked
      - minor
      - The pair is 160 um2 a device (160u/1u) and the load mirror 60 um2
        (6u/10u).
-     - offset bench in CI, 40 mismatch samples at tt (sigma 0.80 mV on the
-       schematic)
+     - offset bench in CI, 40 mismatch samples at tt (sigma 0.68 mV,
+       extracted)
    * - The dI margin counted only the comparator copies
      - The inn branch also carries the tail's error and half of the load
        mirror's, so dI at 15% is only 4.9 sigma.
      - minor
-     - dI is 20% of kI/2 (references of 9 and 6 unit fingers against a
-       half-scale copy of 3 fingers).
+     - The trips were measured over mismatch. The charge dI is then 10% of
+       kI/2 (nine units against a copy at k = 0.55) and the discharge dI
+       33% (five units against a half-scale copy).
      - aux_static bench in CI at ff_hot with 30 mismatch samples (at most
-       0.0025 uA on the schematic); the slow ramp that prints both trip
-       voltages for each sample is *not yet run*
+       0.0025 uA, extracted), and the trip sweep of ``make trips`` over 40
+       samples at tt and ff_hot (doc/trips.md)
 
    * - M10 fights the pull-up on every full-scale rise
      - Settle bench, tt: the pull-up peaks near 2 mA and M10 at 1.21 mA. Of
@@ -102,11 +102,12 @@ named, on the schematic. Runs that belong to later work are marked
        above rest and walks back for 1.5 us, and the rise takes 3.42 us.
      - major
      - A Miller hold in the charge comparator. While the pull-up conducts, a
-       transconductor fed by one pull-up finger holds miller at a replica of
+       transconductor fed by a copy of the pull-up holds miller at a replica of
        M10's rest voltage, from both sides.
      - settle bench in CI at all five corners, rows stage1_rise_peak,
-       m10_rise_charge and supply_rise_charge (limits 150 mV, 0.2 nC and 1.4),
-       and the crossing runs
+       m10_rise_charge and supply_rise_charge (limits 150 mV, 0.2 nC and 1.4);
+       extracted, at most 139 mV (ff_hot), 0.024 nC (ff_cold) and 1.21
+       (ff_cold), and the rise at tt 2.68 us; also the crossing runs
    * - A fixed copy of the pull-up current cannot return Cc's charge at every
        corner
      - Miller must lose Cc dV = 6.5 pC less I T from the first stage, and T
@@ -114,7 +115,7 @@ named, on the schematic. Runs that belong to later work are marked
        starts or stops slewing.
      - major
      - The hold is fed back on miller, so its current follows what Cc needs.
-       Its tail follows the pull-up, so it is off at rest and adds only the
+       Its tail is a 1.5u copy of the pull-up, so it is off at rest and adds only the
        0.76 uA of its replica branch. A one-sided sink, a switched tail and a
        hold on stage1 were tried first and are kept as failure notes.
      - settle bench at the five corners and the nine crossings, function bench

@@ -113,19 +113,18 @@ proc head {name pin} {return [dict get $::terminals_of($name) $pin]}
 # be over 450 um long beside a core of about 130 um, so the array is folded
 # into four rows of the same pitch, each ended by dummies. The big devices are
 # spread over all rows and the diode sits in the second row.
-# Each piece lists its fingers and its drain net. A piece whose drain is vdd is
-# shorted, gate included: the spare pair in the last row is kept for the Miller
-# relief's pbias source, which takes its drain net and the track slot "relief".
+# Each piece lists its fingers and its drain net. The dummies' drain is vdd,
+# which shorts them, gate included.
 set unit {w 4 l 3 guard 0 viagate 0 conn_gates 1 topc 0 botc 1}
 set array_left 8.0
 set array_rows {
     120.5 {{m9_a 19 out} {tail_a 8 tail} {charge_reference_a 5 up_gate}}
     109.5 {{m9_b 19 out} {tail_b 7 tail} {diode 5 iref}}
-    98.5  {{m9_c 19 out} {tail_c 7 tail} {discharge_reference 6 reference}}
-    87.5  {{m9_d 18 out} {tail_d 8 tail} {charge_reference_b 4 up_gate} {relief_source 2 vdd}}
+    98.5  {{m9_c 19 out} {tail_c 8 tail} {discharge_reference 5 reference}}
+    87.5  {{m9_d 18 out} {tail_d 7 tail} {charge_reference_b 4 up_gate} {rest_source 3 rest}}
 }
-set track_slot {out 3.2 tail 4.3 up_gate 5.4 iref 5.4 reference 5.4 relief 6.5}
-set spine_x {pbias 13.84 tail 30.0 up_gate 50.0 reference 53.0}
+set track_slot {out 3.2 tail 4.3 up_gate 5.4 iref 5.4 reference 5.4 rest 6.5}
+set spine_x {pbias 13.84 tail 30.0 up_gate 50.0 reference 53.0 rest 56.0}
 set gap 1.84
 set array_right 0
 
@@ -237,29 +236,33 @@ foreach name {charge_reference_a charge_reference_b} {
     via 3 4 [dict get $spine_x up_gate] [expr {$center_of($name) + [dict get $track_slot up_gate]}]
 }
 via 3 4 [dict get $spine_x reference] [expr {$center_of(discharge_reference) + [dict get $track_slot reference]}]
+via 3 4 [dict get $spine_x rest] [expr {$center_of(rest_source) + [dict get $track_slot rest]}]
 run vdd metal2 0.5 [expr {$top_middle - 3.25}] 0.5 [expr {$bottom_middle - 3.25}] 1.0
 
 # NMOS mirror
 
 # The load mirror's diode and load fingers (3u/10u) share the row with the two
 # comparator copies, in the order diode, charge copy, load, load, discharge
-# copy, diode. Each piece lists the nets of its diffusions.
+# copy, diode. Each piece lists its finger width and the nets of its
+# diffusions. The charge copy is 3.28u wide, on the same bottom edge so that
+# its gate row lines up with the others.
 set mirror_y 76.0
-set mirror_unit {w 3 l 10 guard 0 viagate 0 conn_gates 1 topc 0 botc 1}
+set mirror_unit {l 10 guard 0 viagate 0 conn_gates 1 topc 0 botc 1}
 set mirror_pieces {
-    mirror_dummy_left 1 {vss vss}
-    diode_charge_copy 2 {mirror vss charge_copy}
-    load 2 {stage1 vss stage1}
-    discharge_copy_diode 2 {down_gate vss mirror}
-    mirror_dummy_right 1 {vss vss}
+    mirror_dummy_left 1 3 {vss vss}
+    mirror_diode 1 3 {mirror vss}
+    charge_copy 1 3.28 {vss charge_copy}
+    load 2 3 {stage1 vss stage1}
+    discharge_copy_diode 2 3 {down_gate vss mirror}
+    mirror_dummy_right 1 3 {vss vss}
 }
 set mirror_slot {mirror 2.5 stage1 3.6 charge_copy 4.7 down_gate 5.8}
 set spine_x [dict merge $spine_x {mirror 39.0 stage1 41.0 charge_copy 44.0 down_gate 46.0 vss 60.0}]
 set mirror_bus [expr {$mirror_y - 2.85}]
 set x 10.0
 set mirror_drains {}
-foreach {name fingers nets} $mirror_pieces {
-    set outline [place $name sg13_hv_nmos $x [expr {$mirror_y - 1.87}] {*}$mirror_unit nf $fingers]
+foreach {name fingers width nets} $mirror_pieces {
+    set outline [place $name sg13_hv_nmos $x [expr {$mirror_y - 1.87}] {*}$mirror_unit w $width nf $fingers]
     set x [expr {[lindex $outline 2] + 2.0}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set at [diffusion $name $k]
@@ -276,14 +279,14 @@ foreach {name fingers nets} $mirror_pieces {
 }
 set mirror_right [expr {$x - 2.0}]
 
-# gates on mirror, bridged across the three pieces; dummies to their tap
-foreach {left right} {diode_charge_copy load load discharge_copy_diode} {
+# gates on mirror, bridged across the four pieces; dummies to their tap
+foreach {left right} {mirror_diode charge_copy charge_copy load load discharge_copy_diode} {
     run mirror metal1 [lindex $diffusions_of($left) end] $gate_y_of($left) [diffusion $right 0] $gate_y_of($left) 0.16
 }
 foreach name {mirror_dummy_left mirror_dummy_right} {
     run vss metal1 [gate $name 0] $gate_y_of($name) [gate $name 0] $mirror_bus 0.3
 }
-set diode_x [expr {([lindex $diffusions_of(diode_charge_copy) end] + [diffusion load 0]) / 2.0}]
+set diode_x [expr {([diffusion mirror_diode 1] + [diffusion charge_copy 0]) / 2.0}]
 set mirror_track [expr {$mirror_y + [dict get $mirror_slot mirror]}]
 via 1 3 $diode_x $gate_y_of(load)
 run mirror metal3 $diode_x $gate_y_of(load) $diode_x $mirror_track
@@ -394,14 +397,15 @@ run mirror metal4 [dict get $spine_x mirror] [expr {$mirror_y + 2.5}] [dict get 
 
 # Output stage, drivers and lock-outs
 
-# The drivers take up to 3 mA, so out and each driver supply are 3 um (out)
-# or 2.5 um (supplies) of metal3. A driver's straps are as wide as its finger
-# pitch allows: 0.5 um in the pull-up and 1 um in the pull-down, whose single
-# finger carries its whole current.
+# The drivers take up to 3 mA, so out is 3 um of metal3 and each driver's
+# source line 2.5 um. A driver's straps are as wide as its finger pitch allows:
+# 0.5 um in the pull-up and 1 um in the pull-down, whose single finger carries
+# its whole current. The source line ends on the bottom head of the driver's
+# degeneration rppd, and the aux supply pin sits on its top head.
 set out_y 2.5
 set supply_y 6.5
 set line_y {stage1 33.0 down_gate 31.0 up_gate 29.0 charge_copy 27.0 reference 25.0 vss 23.0}
-run out metal3 12.0 $out_y $out_spine $out_y 3.0
+run out metal3 5.0 $out_y $out_spine $out_y 3.0
 
 # a strap from a diffusion down to a bus; wider straps lean away from the gate
 proc down_to {net name k y {width 0.3} {lean 0.0}} {
@@ -431,10 +435,21 @@ proc own_well {name tap_x y1 y2} {
     rect nwell [expr {$tap_x - 1.0}] [expr {min($bottom, $y1 - 0.8)}] $right [expr {max($top, $y2 + 0.8)}]
 }
 
+# degeneration rppd with a row of vias on each head, top head returned
+proc degeneration {name x length supply} {
+    place $name rppd $x 5.5 w 4 l $length bar 0 guard 0
+    foreach pin {R2 R1} {
+        lassign [head $name $pin] head_x head_y
+        via 2 3 $head_x $head_y 3.6 0.2
+    }
+    run $supply metal3 [expr {$head_x - 1.5}] $head_y [expr {$head_x + 1.5}] $head_y 1.0
+    return [list $head_x $head_y]
+}
+
 set line_ends {}
 set device_unit {guard 0 viagate 0 conn_gates 1}
 
-place m10 sg13_hv_nmos 12.0 9.0 w 10 l 0.5 nf 16 {*}$device_unit topc 1 botc 0
+place m10 sg13_hv_nmos 5.0 9.0 w 10 l 0.5 nf 16 {*}$device_unit topc 1 botc 0
 for {set k 0} {$k <= 16} {incr k} {
     if {$k % 2 == 0} {down_to out m10 $k $out_y 0.4} else {down_to vss_sink m10 $k $supply_y 0.4}
 }
@@ -445,30 +460,43 @@ set tap_x [tap m10 hvpsd hvpsc 9.0 [expr {$gate_y_of(m10) + 0.3}]]
 via 1 2 $tap_x [expr {$gate_y_of(m10)}]
 up_to_line vss $tap_x $gate_y_of(m10)
 
-place pull_down sg13_hv_nmos 31.5 9.0 w 4 l 0.45 nf 1 {*}$device_unit topc 1 botc 0
+place pull_down sg13_hv_nmos 21.6 9.0 w 2 l 0.45 nf 1 {*}$device_unit topc 1 botc 0
 down_to out pull_down 0 $out_y 1.0 -0.35
-down_to vss_aux pull_down 1 $supply_y 1.0 0.35
-run vss_aux metal3 [diffusion pull_down 0] $supply_y [diffusion pull_down 1] $supply_y 2.5
+down_to down_degenerated pull_down 1 $supply_y 1.0 0.35
+lassign [degeneration pull_down_resistor 24.0 15 vss_aux] vss_aux_x vss_aux_y
+run down_degenerated metal3 [diffusion pull_down 0] $supply_y $vss_aux_x $supply_y 2.5
 via 1 2 [gate pull_down 0] [expr {$gate_y_of(pull_down) + 0.15}]
 up_to_line down_gate [gate pull_down 0] [expr {$gate_y_of(pull_down) + 0.15}]
 set tap_x [tap pull_down hvpsd hvpsc 9.0 [expr {$gate_y_of(pull_down) + 0.3}]]
 via 1 2 $tap_x $gate_y_of(pull_down)
 up_to_line vss $tap_x $gate_y_of(pull_down)
 
+lassign [degeneration pull_up_resistor 29.5 7.5 vdd_aux] vdd_aux_x vdd_aux_y
 place pull_up sg13_hv_pmos 37.0 9.0 w 3.5 l 0.45 nf 4 {*}$device_unit topc 1 botc 0
 foreach k {0 2 4} {down_to out pull_up $k $out_y 0.5}
-foreach k {1 3} {down_to vdd_aux pull_up $k $supply_y 0.5}
-set tap_x [tap pull_up hvnsd hvnsc 9.6 [expr {$gate_y_of(pull_up) + 0.3}]]
-own_well pull_up $tap_x 9.6 [expr {$gate_y_of(pull_up) + 0.3}]
-via 1 2 $tap_x 10.0
-run vdd_aux metal2 $tap_x 10.0 $tap_x $supply_y 0.3
-via 2 3 $tap_x $supply_y 0.3 1.6
-run vdd_aux metal3 $tap_x $supply_y [diffusion pull_up 4] $supply_y 2.5
+foreach k {1 3} {down_to up_degenerated pull_up $k $supply_y 0.5}
+run up_degenerated metal3 $vdd_aux_x $supply_y [diffusion pull_up 3] $supply_y 2.5
+set tap_x [tap pull_up hvnsd hvnsc 9.6 [expr {$vdd_aux_y + 0.3}]]
+own_well pull_up $tap_x 9.6 [expr {$vdd_aux_y + 0.3}]
+via 1 3 $tap_x $vdd_aux_y
+run vdd_aux metal3 $vdd_aux_x $vdd_aux_y $tap_x $vdd_aux_y 1.0
 set pull_up_gate [gate pull_up 1]
 via 1 2 $pull_up_gate [expr {$gate_y_of(pull_up) + 0.15}]
 run up_gate metal2 $pull_up_gate [expr {$gate_y_of(pull_up) + 0.15}] $pull_up_gate [dict get $line_y up_gate] 0.3
 via 2 3 $pull_up_gate [dict get $line_y up_gate]
 dict lappend line_ends up_gate $pull_up_gate
+
+# a lock-out's gate down to the low line, then across to its net's spine
+proc gate_to_spine {net name} {
+    set x [gate $name 0]
+    set gate_low [expr {$::gate_y_of($name) - 0.15}]
+    set spine [dict get $::spine_x $net]
+    via 1 2 $x $gate_low
+    run $net metal2 $x $gate_low $x $::low_y 0.3
+    via 2 3 $x $::low_y
+    run $net metal3 $x $::low_y $spine $::low_y
+    via 3 4 $spine $::low_y
+}
 
 # charge lock-out in a well of its own on up_gate, gate from below
 set low_y 5.0
@@ -480,12 +508,7 @@ set tap_x [tap charge_lock hvnsd hvnsc 9.6 $tap_top]
 own_well charge_lock $tap_x 9.6 $tap_top
 via 1 2 $tap_x [expr {$tap_top - 0.4}]
 up_to_line up_gate $tap_x [expr {$tap_top - 0.4}]
-set gate_low [expr {$gate_y_of(charge_lock) - 0.15}]
-via 1 2 [gate charge_lock 0] $gate_low
-run down_gate metal2 [gate charge_lock 0] $gate_low [gate charge_lock 0] $low_y 0.3
-via 2 3 [gate charge_lock 0] $low_y
-run down_gate metal3 [gate charge_lock 0] $low_y [dict get $spine_x down_gate] $low_y
-via 3 4 [dict get $spine_x down_gate] $low_y
+gate_to_spine down_gate charge_lock
 
 # discharge lock-out
 place discharge_lock sg13_hv_nmos 54.5 9.0 w 2 l 0.5 nf 1 {*}$device_unit topc 0 botc 1
@@ -495,17 +518,9 @@ via 1 2 $tap_x [expr {$tap_top - 0.4}]
 up_to_line vss $tap_x [expr {$tap_top - 0.4}]
 up_to_line reference [diffusion discharge_lock 0] $center_of(discharge_lock)
 up_to_line down_gate [diffusion discharge_lock 1] $center_of(discharge_lock)
-set gate_low [expr {$gate_y_of(discharge_lock) - 0.15}]
-via 1 2 [gate discharge_lock 0] $gate_low
-run up_gate metal2 [gate discharge_lock 0] $gate_low [gate discharge_lock 0] $low_y 0.3
-via 2 3 [gate discharge_lock 0] $low_y
-run up_gate metal3 [gate discharge_lock 0] $low_y [dict get $spine_x up_gate] $low_y
-via 3 4 [dict get $spine_x up_gate] $low_y
+gate_to_spine up_gate discharge_lock
 
 # Miller network: Rz in two segments, Cc as four units
-
-# The area between the pair and Rz (x 42 to 64 um, y 36 to 70 um) is kept for
-# the Miller relief's devices; only metal4 spines and the vss spine cross it.
 
 place rz_1 rppd 66.5 8.0 w 0.5 l 50 bar 0 guard 0
 place rz_2 rppd 68.5 8.0 w 0.5 l 50 bar 0 guard 0
@@ -535,13 +550,69 @@ via 4 5 $out_spine [expr {$cc_bottom + 4.0}] 1.0 3.0
 run out metal4 $out_spine [expr {$top_middle + [dict get $track_slot out]}] $out_spine $out_y 1.0
 via 3 4 $out_spine $out_y 1.0 2.0
 
-# lines of the comparators and their spines
+# Miller hold
+
+# The hold sits between the pair and Rz. Menable and the matched pair, whose
+# two fingers share the tail diffusion, sit in one well tied to vdd at
+# Menable's tap. Mhold_diode and Mhold_sink are one four-finger row (vss side
+# vss miller vss) beside Mrest, over a vss bus. Menable's gate is placed under
+# the up_gate spine and both rest gates under the rest spine, each joined to
+# it by a via stack.
+set hold_y 57.5
+set hold_bus 37.0
+set hold_unit {guard 0 viagate 0 topc 1 botc 0}
+set line_y [dict merge $line_y {miller 49.5 side 51.0 hold_tail 55.5}]
+place enable sg13_hv_pmos 48.815 $hold_y w 1.5 l 0.45 nf 1 conn_gates 1 {*}$hold_unit
+place hold_pair sg13_hv_pmos 54.54 $hold_y w 10 l 1 nf 2 conn_gates 0 {*}$hold_unit
+place hold_sink sg13_hv_nmos 44.0 38.0 w 8 l 2 nf 4 conn_gates 1 {*}$hold_unit
+place rest sg13_hv_nmos 55.41 38.0 w 7 l 0.5 nf 1 conn_gates 1 {*}$hold_unit
+
+foreach {net name k} {hold_tail enable 1 hold_tail hold_pair 1 side hold_pair 0 miller hold_pair 2 side hold_sink 1 miller hold_sink 3} {
+    up_to_line $net [diffusion $name $k] $center_of($name)
+}
+foreach {name k} {hold_sink 0 hold_sink 2 hold_sink 4 rest 1} {
+    run vss metal2 [diffusion $name $k] $center_of($name) [diffusion $name $k] $hold_bus 0.3
+}
+
+# diodes: a diffusion's metal1 joined to the gate contacts above it
+foreach {name from to} [list rest [diffusion rest 0] [diffusion rest 0] hold_sink [diffusion hold_sink 1] [diffusion hold_sink 1] \
+                             hold_pair [gate hold_pair 1] [diffusion hold_pair 2]] {
+    rect metal1 [expr {$from - 0.15}] [expr {$gate_y_of($name) - 0.5}] [expr {$to + 0.15}] [expr {$gate_y_of($name) + 0.08}]
+}
+foreach {name k} {enable 0 hold_pair 0 rest 0} {
+    via 1 4 [gate $name $k] [expr {$gate_y_of($name) + 0.15}]
+}
+run rest metal4 [dict get $spine_x rest] [expr {$center_of(rest_source) + [dict get $track_slot rest]}] [dict get $spine_x rest] [expr {$gate_y_of(rest) + 0.15}]
+
+# vdd tap beside Menable, joined to its source by metal1
+set tap_x [tap enable hvnsd hvnsc [expr {$hold_y + 0.5}] [expr {$hold_y + 4.0}]]
+rect metal1 $tap_x [expr {$center_of(enable) - 0.15}] [diffusion enable 0] [expr {$center_of(enable) + 0.15}]
+rect nwell [expr {$tap_x - 1.0}] [expr {$hold_y - 0.5}] [expr {[lindex $box_of(hold_pair) 2] + 0.5}] [expr {[lindex $box_of(hold_pair) 3] + 0.5}]
+set vdd_y [expr {$upper_y + 10.6}]
+via 1 2 $tap_x [expr {$hold_y + 3.8}]
+run vdd metal2 $tap_x [expr {$hold_y + 3.8}] $tap_x $vdd_y 0.3
+run vdd metal2 [expr {$pair_right + 0.5}] $vdd_y $tap_x $vdd_y 0.6
+
+# substrate tap and vss bus to the vss spine
+tap_strip hvpsd hvpsc 43.0 [expr {$hold_bus - 0.3}] [dict get $spine_x vss] [expr {$hold_bus + 0.3}] 1
+run vss metal2 43.0 $hold_bus [dict get $spine_x vss] $hold_bus 1.0
+
+# miller on metal5 down to Rz's miller head
+set miller_turn 63.0
+dict lappend line_ends miller $miller_turn
+via 3 5 $miller_turn [dict get $line_y miller]
+run miller metal5 $miller_turn [dict get $line_y miller] $miller_turn $miller_y
+run miller metal5 $miller_turn $miller_y $miller_x $miller_y
+
+# lines of the comparators and the hold, and their spines
 foreach {net places} $line_ends {
     set y [dict get $line_y $net]
-    set x [dict get $spine_x $net]
-    lappend places $x
+    if {[dict exists $spine_x $net]} {
+        set x [dict get $spine_x $net]
+        lappend places $x
+        if {$net eq "vss"} {via 2 3 $x $y} else {via 3 4 $x $y}
+    }
     run $net metal3 [tcl::mathfunc::min {*}$places] $y [tcl::mathfunc::max {*}$places] $y
-    if {$net eq "vss"} {via 2 3 $x $y} else {via 3 4 $x $y}
 }
 run stage1 metal4 [dict get $spine_x stage1] [expr {$mirror_y + 3.6}] [dict get $spine_x stage1] [dict get $line_y stage1]
 run charge_copy metal4 [dict get $spine_x charge_copy] [expr {$mirror_y + 4.7}] [dict get $spine_x charge_copy] [dict get $line_y charge_copy]
@@ -558,8 +629,8 @@ label_net out metal3 [expr {$out_spine - 2.0}] $out_y
 label_net iref metal3 $iref_x $iref_y
 label_net vdd metal2 0.5 100.0
 label_net vss metal2 [dict get $spine_x vss] 50.0
-label_net vdd_aux metal3 [diffusion pull_up 2] $supply_y
-label_net vss_aux metal3 [diffusion pull_down 0] $supply_y
+label_net vdd_aux metal3 $vdd_aux_x $vdd_aux_y
+label_net vss_aux metal3 $vss_aux_x $vss_aux_y
 label_net vss_sink metal3 [diffusion m10 8] $supply_y
 label_net stage1 metal4 [dict get $spine_x stage1] 50.0
 label_net mirror metal4 [dict get $spine_x mirror] 50.0
@@ -568,3 +639,8 @@ label_net up_gate metal4 [dict get $spine_x up_gate] 50.0
 label_net down_gate metal4 [dict get $spine_x down_gate] 50.0
 label_net miller metal6 $miller_x [expr {$miller_y + 3.0}]
 label_net xpair_tail metal4 [dict get $spine_x tail] 50.0
+label_net xcharge_degenerated metal3 [diffusion pull_up 1] $supply_y
+label_net xdischarge_degenerated metal3 [diffusion pull_down 1] $supply_y
+label_net xcharge_side metal3 [diffusion hold_pair 0] [dict get $line_y side]
+label_net xcharge_tail metal3 [diffusion hold_pair 1] [dict get $line_y hold_tail]
+label_net xcharge_rest metal4 [dict get $spine_x rest] 80.0

@@ -99,10 +99,10 @@ N 720 -430 760 -430 {lab=vdd_aux}
 C {lab_pin.sym} 760 -430 2 0 {name=p105 sig_type=std_logic lab=vdd_aux}
 T {Miller hold: while the pull-up conducts, a pull-up copy feeds a} 1000 -720 0 0 0.25 0.25 {}
 T {transconductor that holds miller at M10's rest voltage} 1000 -695 0 0 0.25 0.25 {}
-T {one pull-up finger, tail} 1000 -640 0 0 0.2 0.2 {}
+T {tail, 1/9 of the pull-up} 1000 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -560 0 0 {name=Menable
 l=0.45u
-w=3u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_pmos

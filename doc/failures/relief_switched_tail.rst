@@ -23,6 +23,6 @@ enable only moved that wait.
 
 Fix
 ---
-The tail comes from one pull-up finger (Menable, 3u/0.45u), so the hold is as
+The tail comes from a copy of the pull-up (Menable, now 1.5u/0.45u), so the hold is as
 strong as the edge needs and is off at rest, with no switch and no delay. The
 dead band was narrowed instead.

@@ -2,99 +2,124 @@
 
 azul-column is a class-AB output buffer for the lower-half channel of a TFT-LCD source driver, on IHP SG13G2 sg13_hv devices at 3.3 V. It drives a 0.2 to 1.5 V step into a 680 pF column and settles to 2.6 mV in 5 us, while the whole channel draws at most 40 uA at rest.
 
-The core is a two-stage Miller amplifier connected for unity gain. A PMOS input pair with an NMOS mirror load drives an NMOS common-source output (M10) whose pull-up is a 19 uA PMOS source (M9), so the output sinks hard but sources little. Two transient-sensing current comparators fix the rising edge without raising the rest current, after Lu and Lee, "A Low-Power High-Speed Class-AB Buffer Amplifier for Flat-Panel-Display Application", Section II. Each compares a half-scale copy of the inn branch of the pair against a PMOS copy of k(I/2 ± dI). When the input and the output differ by more than 2dI/gm1 (about 17 mV at tt, by hand from the sizes), one comparator node falls or rises and drives its auxiliary pull-up or pull-down gate directly, so the driver's current tapers to zero at the edge of the dead band. At rest both drivers are off.
+The core is a two-stage Miller amplifier connected for unity gain. A PMOS input pair with an NMOS mirror load drives an NMOS common-source output (M10) whose pull-up is a 19 uA PMOS source (M9), so the output sinks hard but sources little. Two transient-sensing current comparators fix the rising edge without raising the rest current, after Lu and Lee, "A Low-Power High-Speed Class-AB Buffer Amplifier for Flat-Panel-Display Application", Section II. Each compares a copy of the inn branch of the pair against a PMOS copy of k(I/2 ± dI). When the input and the output differ by more than 2dI/gm1 (the trips are UP_TRIP mV above and DOWN_TRIP mV below at tt, means over 40 mismatch samples of `make trips`, extracted), one comparator node falls or rises and drives its auxiliary pull-up or pull-down gate directly, so the driver's current tapers to zero at the edge of the dead band. At rest both drivers are off.
 
-The Miller capacitor sets the speed of every large step, because its charge Cc·dV must pass through a first stage that gives at most the tail current. Cc is therefore small (5 pF of cap_cmim) with a 51 kohm rppd nulling resistor on the 100 pF output pole, and the drivers are sized to the current the ladder takes when it slews at about I/Cc. In the settle bench at tt they peak at 1.7 mA (pull-up) and 1.1 mA (pull-down). Stronger drivers only lift stage1 through Cc and leave it to crawl back on 2dI (see doc/failures).
+The Miller capacitor sets the speed of every large step, because its charge Cc·dV must pass through a first stage that gives at most the tail current. Cc is therefore small (5 pF of cap_cmim, four 29u squares) with a 51 kohm rppd nulling resistor on the 100 pF output pole. On a rise the pull-up moves the output much faster than I/Cc, so without help Cc would lift stage1 and M10 would fight the pull-up. A Miller hold in the charge comparator prevents this. While the pull-up conducts, a small copy of the pull-up (Menable, 1.5u/0.45u) feeds a transconductor whose output is the node between Rz and Cc (miller) and whose reference is a replica of M10 at its rest current density. It sinks Cc's current on the fast part of the rise and sources the first stage's current in the tail, so miller sits at its rest value when the pull-up lets go and nothing has to walk back. At rest Menable is off and the hold costs only its 0.76 uA replica branch.
+
+Both drivers carry an rppd in their source (500 ohm under the pull-up, 1 kohm under the pull-down). Without M10 fighting the pull-up, the drivers, the first 100 ohm of the ladder and the comparator nodes formed a loop that rang at the fast corners, and the degeneration damps it. The two dead bands differ on purpose. The charge comparator's dI is 10% of kI/2 (trip 7.4 mV at tt), because the end of a rise is closed by M9's 19 uA alone and every mV of dead band costs column charge. The discharge comparator's dI is 33% (trip 28 mV), so that a pull-up overshoot never reaches the pull-down. The notes in doc/failures give the attempts that led here.
 
 ```
- in --[20 kohm DAC]--> inp +------------+ stage1 +---------------+ out
-                           | input_pair |------->| second_stage  |---+--[100 ohm]--+-- ... --+ far end
-                  +--> inn | PMOS pair, |        | M10, M9,      |   |           68 pF     68 pF
-                  |        | NMOS load  |        | Cc + Rz       |   |
-                  |        +------------+        +---------------+   |
-                  |              | mirror                            |
-                  |      +-------+-----------+                       |
-                  |      |     up_gate       |                       |
-                  |  charge_comparator <-> discharge_comparator      |
+ in --[20 kohm DAC]--> inp +------------+ stage1 +-----------------+ out
+                           | input_pair |------->| second_stage    |---+--[100 ohm]--+-- ... --+ far end
+                  +--> inn | PMOS pair, |        | M10 (vss_sink), |   |           68 pF     68 pF
+                  |        | NMOS load  |        | M9, Rz, Cc      |   |
+                  |        +------------+        +-----------------+   |
+                  |              | mirror              | miller        |
+                  |      +-------+-----------+---------+               |
+                  |      |     up_gate       |                         |
+                  |  charge_comparator <-> discharge_comparator        |
                   |   pull-up (vdd_aux)   down_gate  pull-down (vss_aux)
-                  |      |                   |                       |
-                  +------+-------------------+-----------------------+
+                  |   Miller hold            |                         |
+                  +------+-------------------+-------------------------+
                             out (near end), fed back to inn
 
- iref (1 uA sink, 10 Mohm) --> bias_mirror --pbias--> tail, M9, comparator references
+ iref (1 uA sink, 10 Mohm) --> bias_mirror --pbias--> tail, M9, comparator references, hold replica
 ```
 
 ## Cells
 
-The five leaf cells are xschem schematics in `xschem/`, netlisted into `build/` by `make netlist`. The two levels above are SPICE in `spice/`.
+The five leaf cells are xschem schematics in `xschem/`, netlisted into `build/` by `make netlist`. The two levels above are SPICE in `spice/`. `make netlist` also writes `build/buffer_core.spice`, buffer_core with its five leaves, which is the schematic the layout is matched against.
 
 | cell | ports | contents |
 |---|---|---|
 | bias_mirror | vdd iref pbias | PMOS diode (5 unit fingers of 4u/3u) on the 1.26 uA reference, rppd to the bias line |
-| input_pair | vdd vss inp inn pbias mirror stage1 | tail (7.56 uA), 160u/1u PMOS pair with bulk at vdd, 6u/10u NMOS mirror load |
-| second_stage | vdd vss stage1 pbias out | M10 160u/0.5u, M9 (18.9 uA), Rz 0.5u by 100u rppd (50.9 kohm), Cc 58u square cap_cmim (5 pF) |
-| charge_comparator | vdd vss vdd_aux mirror pbias out up_gate down_gate | reference k(I/2 + dI), half-scale copy, lock-out PMOS, 14u pull-up |
-| discharge_comparator | vdd vss vss_aux mirror pbias out down_gate up_gate | reference k(I/2 - dI), half-scale copy, lock-out NMOS, 4u pull-down |
-| buffer_core | inp inn out iref vdd vss vdd_aux vss_aux | the five leaves wired, the block that will be drawn |
-| column_buffer_low | in out iref vdd vss | buffer_core with inn tied to out and the driver pins on vdd and vss |
+| input_pair | vdd vss inp inn pbias mirror stage1 | tail (30 units, 7.56 uA), 160u/1u PMOS pair with bulk at vdd, 6u/10u NMOS mirror load |
+| second_stage | vdd vss stage1 pbias out vss_sink miller | M10 160u/0.5u with its source on vss_sink, M9 (75 units, 18.95 uA), Rz two 0.5u by 50u rppd (50.9 kohm), Cc four 29u squares of cap_cmim (5 pF) |
+| charge_comparator | vdd vss vdd_aux mirror pbias out up_gate down_gate miller | reference of 9 units, copy 3.28u/10u (k = 0.55, dI = 10% of kI/2), lock-out PMOS, 14u pull-up over 500 ohm, Miller hold |
+| discharge_comparator | vdd vss vss_aux mirror pbias out down_gate up_gate | reference of 5 units, half-scale copy (dI = 33% of kI/2), lock-out NMOS, 2u pull-down over 1 kohm |
+| buffer_core | inp inn out iref vdd vss vdd_aux vss_aux vss_sink | the five leaves wired, the block that is drawn |
+| column_buffer_low | in out iref vdd vss | buffer_core with inn tied to out and vdd_aux, vss_aux and vss_sink on vdd and vss |
 
-Every ratio is set from the real reference current. The bench sinks 1 uA from iref with 10 Mohm in parallel, so the diode carries 1.26 uA. The PMOS sources are multiples of its 4u/3u finger: tail 30, M9 75, charge reference 9 and discharge reference 6 (k = 0.5, dI = 20% of kI/2). The currents in parentheses above are printed at tt by the quiescent bench (tail_ua, source_ua) and the Rz value by the noise bench (rz_kohm), schematic. Junction areas come from the kit's MOS subcircuit, which computes them from w and ng when they are left at zero (the quiescent bench prints one). The long nets carry estimated wire loads (cap_cpara) until the core is drawn.
+Every ratio is set from the real reference current. The bench sinks 1 uA from iref with 10 Mohm in parallel, so the diode carries 1.26 uA and a 4u/3u unit finger carries 0.25 uA. The driver pins and M10's source are separate ports so that the benches can measure their currents through 0 V sources. No figure rests on a device probe, because the extraction renumbers devices.
+
+## Layout
+
+`layout/buffer_core.tcl` draws buffer_core in Magic with the kit's device generators, wired by straight runs that it names, and `make layout` writes `build/buffer_core.gds` (with the EXTBlock that Magic leaves out over each rppd, added by `layout/extblock.py`). The PMOS sources (bias diode, tail, M9, both comparator references and the hold's replica source) are one array of 4u/3u fingers folded into four rows with dummies at each end, because one row would be about 450 um long. The input pair is a common-centroid quad with dummies, the NMOS mirror row interleaves the diode, load and both comparator copies between dummies, Cc is a 2 by 2 array beside Rz with its bottom plates on out, and M10 and the drivers sit at the out edge with their own taps and wells. Every port is labelled on metal in the top cell, and so are the inner nets that the benches probe.
+
+![buffer_core as drawn](doc/layout.png)
+
+The core is 145.4 um by 125.2 um, 18,192 um² (buffer_core.area_um2 of the run below), above the planning figure of 10,000 um² mostly because of the folded array and Cc. `make picture` redraws `doc/layout.png`. `layout/rules.py` measures two of the kit's rules on the GDS in `make check`: LU.b (worst N+ area 9.7 um from a substrate tie, against 20 um) and the wide-metal spacing rules (no violation).
 
 ## Results
 
-Each figure is from the schematic, in the run `signoff run signoff/column_buffer_low.toml` of this revision, at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot). Where a row is held at one corner only, that corner is named.
+Each figure is from the extracted core (C-only extraction of the drawn buffer_core), in the run `signoff run signoff/column_buffer_low.toml` of this revision, at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot). Where a row is held at one corner only, that corner is named. The rows below the line are the design's own budgets, held in the same configuration.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| settling_rise | at most 5 us | 3.55 us | ff_hot | met, schematic |
-| settling_fall | at most 5 us | 2.52 us | ss_cold | met, schematic |
-| quiescent_current | at most 40 uA | 31.2 uA | tt | met, schematic |
-| aux_static_current | at most 1 uA | 0.0025 uA | ff_hot, 30 samples | met, schematic |
-| offset_systematic | at most 2 mV | 1.18 mV | ff_hot | met, schematic |
-| offset_sigma | at most 1.7 mV | 0.80 mV | tt, 40 samples | met, schematic |
-| phase_margin_lumped | at least 45 deg | 54.9 deg | ss_cold | met, schematic |
-| phase_margin_ladder | at least 45 deg | 81.7 deg | ff_hot | met, schematic |
-| function_typical | at most 2.5 mV | 0.00003 mV | tt | met, schematic |
-| function | at most 2.5 mV | 0.0004 mV | ss_hot | met, schematic |
+| settling_rise | at most 5 us | 3.19 us | ss_hot | met, extracted |
+| settling_fall | at most 5 us | 3.42 us | ss_hot | met, extracted |
+| quiescent_current | at most 40 uA | 31.9 uA | tt | met, extracted |
+| aux_static_current | at most 1 uA | 0.0025 uA | ff_hot, 30 samples | met, extracted |
+| offset_systematic | at most 2 mV | 1.18 mV | ff_hot | met, extracted |
+| offset_sigma | at most 1.7 mV | 0.68 mV | tt, 40 samples | met, extracted |
+| phase_margin_lumped | at least 45 deg | 56.7 deg | ss_cold | met, extracted |
+| phase_margin_ladder | at least 45 deg | 82.6 deg | ff_hot | met, extracted |
+| function_typical | at most 2.5 mV | 0.006 mV | tt | met, extracted |
+| function | at most 2.5 mV | 0.010 mV | ss_hot | met, extracted |
 | gray_level_error | at most 2.5 mV | none | | open, the model is not built |
 | model_agreement | at most 15% | none | | open, the model is not built |
-| settling_rise_fast (stretch) | at most 2.5 us | 3.42 us | tt | missed, schematic |
-| settling_fall_fast (stretch) | at most 2.5 us | 2.36 us | tt | met, schematic |
-| output_noise (stretch) | at most 200 uV | 23.2 uV | ff_hot | met, schematic |
+| settling_rise_fast (stretch) | at most 2.5 us | 2.68 us | tt | missed, extracted |
+| settling_fall_fast (stretch) | at most 2.5 us | 2.17 us | tt | met, extracted |
+| output_noise (stretch) | at most 200 uV | 23.1 uV | ff_hot | met, extracted |
+| settling_rise_aim_typical | at most 3.0 us | 2.68 us | tt | met, extracted |
+| settling_rise_aim | at most 4.0 us | 3.19 us | ss_hot | met, extracted |
+| stage1_rise_peak | at most 150 mV | 139 mV | ff_hot | met, extracted |
+| m10_rise_charge | at most 0.2 nC | 0.024 nC | ff_cold | met, extracted |
+| supply_rise_charge | at most 1.4 | 1.21 | ff_cold | met, extracted |
+| cross_conduction | at most 1% | 0.15% | ff_hot | met, extracted |
 
-The rows that the specification holds after extraction (settling, static driver current, phase margin) are so far shown on the schematic only, because the core is not drawn yet. Everything that is not built or not met is listed in `signoff/pending`, which CI prints. The settle bench at tt also gives stage1 within 10 mV of rest when the pull-up releases and within 63 mV when the pull-down releases, an M10 peak of 1.2 mA, and 0.002 pC through the opposite driver. In the function bench at ff_hot a 0.27 V fall lets the pull-up conduct briefly (1.4 pC against the 184 pC the step moves), which the review table keeps open.
+The rise at tt is 1.37 times an ideal source's 1.964 us into the same ladder (goal rise_over_ideal of the same run). The configuration of the drawn core, `signoff run signoff/buffer_core.toml`, passes with zero DRC errors in the kit's KLayout deck, an LVS match of 32 devices and 9 ports, and a lumped phase margin of the core alone of at least 56.7 deg (ss_cold), extracted. stage1_rise_peak has the least margin, at the fast hot corner. The settle bench at tt gives peaks of 0.85 mA in the pull-up and 0.35 mA in the pull-down and 0.0016 pC through the pull-down on the rise. M10 peaks at 2.8 mA on the fall, where it sinks the column together with the pull-down. The quiescent bench gives 1.256 uA in the reference diode and 18.95 uA in M10 at rest.
+
+The nine crossings of `make crossings` and the 40-sample trip sweeps of `make trips` are outside CI. Their tables, with the run that made them, are `doc/crossings.md` and `doc/trips.md`. Everything that is not built or not met is listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Python 3 with NumPy and pytest, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and judges each figure against the locked limits in `signoff/column_buffer_low.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, KLayout, Python 3 with NumPy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and judges each figure against the locked limits in `signoff/column_buffer_low.limits.toml`, and for the drawn core it also runs DRC, LVS and the extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make sim     # settle bench at tt, with its figures
-make check   # tests of the project's own measurement code, then the whole signoff run
+make sim        # settle bench at tt, with its figures
+make layout     # the drawn core, build/buffer_core.gds
+make check      # project tests, the layout rules, then both signoff configurations whole
+make crossings  # nine crossings, writes doc/crossings.md (outside CI)
+make trips      # trip voltages over 40 samples at tt and ff_hot, writes doc/trips.md (outside CI)
 ```
 
-`make check` is the test command that CI runs. The whole sign-off run takes about 20 s on 8 cores.
+`make check` is the test command that CI runs. The two sign-off runs take about 4 minutes on 8 cores, most of it the function bench on the extracted core.
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`. The DAC source is 20 kohm with 10 ns edges, and the column is a ladder of ten R-first sections, 1 kohm and 680 pF in all, read at its far end.
+Every bench is a plain ngspice deck in `benches/` and includes `benches/channel.spice`, which holds the supply with 0 V sources in the driver and M10 pins, the reference sink, the 20 kohm DAC source and the column, a ladder of ten R-first sections, 1 kohm and 680 pF in all, read at its far end. The DAC edges are 10 ns.
 
 | bench | what it does | figures |
 |---|---|---|
-| settle | 0.2, 1.5, 0.2 V levels of 25 us | rise_us, fall_us, stage1_rise_mv, stage1_fall_mv, sink_peak_ma, up_peak_ma, down_peak_ma, opposite_rise_pc, opposite_fall_pc |
-| quiescent | input at 0.85 V, 30 us transient | supply_ua, ref_diode_ua, tail_ua, source_ua, pair_drain_area_um2 |
+| settle | 0.2, 1.5, 0.2 V levels of 25 us | rise_us, fall_us, stage1_rise_peak_mv, m10_rise_nc, supply_rise_ratio, stage1_fall_mv, sink_peak_ma, up_peak_ma, down_peak_ma, opposite_rise_pc, opposite_fall_pc |
+| quiescent | input at 0.85 V, 30 us transient | supply_ua, ref_diode_ua, sink_ua |
 | aux_static | input held at 0.2, 0.85 and 1.5 V for 40 us each | current_ua, up_gate_rest_v, down_gate_rest_v |
 | offset | DC sweep over 0.2 to 1.5 V | systematic_mv, mid_mv, pair_vsd_v (at 0.2 V), tail_vsd_v (at 1.5 V) |
-| stability | loop broken at inn by a series source, ladder and 100 pF, input at 0.2, 0.85 and 1.5 V | ladder_deg, lumped_deg, ladder_crossover_khz |
-| function | supply ramp from 0 V with no operating point, then 16 lines at 97.8 kHz with steps from 20 mV to full scale both ways | line_error_mv, opposite_charge_pc (from `benches/line_error.py`) |
+| stability | loop broken at inn by a series source, ladder and 100 pF, input at 0.2, 0.85 and 1.5 V | ladder_deg, lumped_deg, ladder_crossover_khz (from `benches/phase_margin.py`) |
+| function | supply ramp from 0 V with no operating point, then 16 lines at 97.8 kHz with steps from 20 mV to full scale both ways | line_error_mv, opposite_charge_pc, opposite_charge_pct (from `benches/line_error.py`) |
 | noise | .noise at 0.85 V, far end, 1 Hz to 1 MHz | output_uvrms, rz_kohm, rppd_noise_ratio |
+| trips | open loop, out held at 0.85 V, stage1 held at rest, inp swept 60 mV either side of inn | up_trip_mv, down_trip_mv, dead_band_mv (`make trips` only) |
 
-The output noise includes the DAC source's 20 kohm. The noise bench also checks that the kit's rppd gives the thermal noise of an ideal resistor of the same value (rppd_noise_ratio = 1). `benches/line_error.py` is the one measurement made outside ngspice, and `tests/test_line_error.py` tests it on synthetic cases with known answers.
+The settle bench reads stage1's peak from the charge comparator's trip (10 uA in the pull-up) to 5 us after the rise, the charge through vss_sink above M10's rest current over those 5 us, and the charge from vdd (which carries vdd_aux) above the rest current over the column's 680 pF times the step. The function bench's opposite charge is the largest charge through the driver that should stay off on any line, over that line's 680 pF times its step. The stability bench takes the margin at every unity-gain crossing of each loop and reports the worst. The output noise includes the DAC source's 20 kohm, and the noise bench checks that the kit's rppd gives the thermal noise of an ideal resistor of the same value (rppd_noise_ratio = 1). `benches/line_error.py` and `benches/phase_margin.py` are the measurements made outside ngspice, and `tests/` tests them on synthetic cases with known answers. The configuration sets rshunt to 1e12 ohm, because the hold's tail node has no DC path at rest and the DC sweeps would otherwise not converge at ss_cold.
 
-## Planted fault
+## Planted faults
 
-`tests/faults/pull_up_gate_off.patch` ties the pull-up's gate to its supply. The sign-off run applies it to a copy and checks that function_typical fails, which it does with a line error of 1026 mV at tt (faults check of the same signoff run).
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/pull_up_gate_off.patch` | the pull-up's gate tied to vdd_aux, in the schematic and in the layout script | function_typical, 1021 mV at tt (faults check of `signoff run signoff/column_buffer_low.toml`) |
+| `tests/faults/pair_finger_crossed.patch` | one drain of Minp wired to the mirror track in the layout script | LVS (faults check of `signoff run signoff/buffer_core.toml`) |
 
 ## Documents
 
-`doc/design_review.rst` keeps the findings of the design review with the test or run that covers each. `doc/failures/` holds a short note for each design failure met on the way, with its cause and fix.
+`doc/design_review.rst` keeps the findings of the design review with the test or run that covers each. `doc/crossings.md` and `doc/trips.md` are the generated tables of the two sweeps outside CI. `doc/failures/` holds a short note for each design failure met on the way, with its cause and fix.
