@@ -2,7 +2,7 @@
 
 azul-column is a class-AB output buffer for the lower-half channel of a TFT-LCD source driver, on IHP SG13G2 sg13_hv devices at 3.3 V. It drives a 0.2 to 1.5 V step into a 680 pF column and settles to 2.6 mV in 5 us, while the whole channel draws at most 40 uA at rest.
 
-The core is a two-stage Miller amplifier connected for unity gain. A PMOS input pair with an NMOS mirror load drives an NMOS common-source output (M10) whose pull-up is a 19 uA PMOS source (M9), so the output sinks hard but sources little. Two transient-sensing current comparators fix the rising edge without raising the rest current, after Lu and Lee, "A Low-Power High-Speed Class-AB Buffer Amplifier for Flat-Panel-Display Application", Section II. Each compares a copy of the inn branch of the pair against a PMOS copy of k(I/2 ± dI). When the input and the output differ by more than 2dI/gm1 (the trips are UP_TRIP mV above and DOWN_TRIP mV below at tt, means over 40 mismatch samples of `make trips`, extracted), one comparator node falls or rises and drives its auxiliary pull-up or pull-down gate directly, so the driver's current tapers to zero at the edge of the dead band. At rest both drivers are off.
+The core is a two-stage Miller amplifier connected for unity gain. A PMOS input pair with an NMOS mirror load drives an NMOS common-source output (M10) whose pull-up is a 19 uA PMOS source (M9), so the output sinks hard but sources little. Two transient-sensing current comparators fix the rising edge without raising the rest current, after Lu and Lee, "A Low-Power High-Speed Class-AB Buffer Amplifier for Flat-Panel-Display Application", Section II. Each compares a copy of the inn branch of the pair against a PMOS copy of k(I/2 ± dI). When the input and the output differ by more than 2dI/gm1 (the trips lie 7.4 mV above and 28.8 mV below at tt, means over 40 mismatch samples of `make trips`, extracted), one comparator node falls or rises and drives its auxiliary pull-up or pull-down gate directly, so the driver's current tapers to zero at the edge of the dead band. At rest both drivers are off.
 
 The Miller capacitor sets the speed of every large step, because its charge Cc·dV must pass through a first stage that gives at most the tail current. Cc is therefore small (5 pF of cap_cmim, four 29u squares) with a 51 kohm rppd nulling resistor on the 100 pF output pole. On a rise the pull-up moves the output much faster than I/Cc, so without help Cc would lift stage1 and M10 would fight the pull-up. A Miller hold in the charge comparator prevents this. While the pull-up conducts, a small copy of the pull-up (Menable, 1.5u/0.45u) feeds a transconductor whose output is the node between Rz and Cc (miller) and whose reference is a replica of M10 at its rest current density. It sinks Cc's current on the fast part of the rise and sources the first stage's current in the tail, so miller sits at its rest value when the pull-up lets go and nothing has to walk back. At rest Menable is off and the hold costs only its 0.76 uA replica branch.
 
@@ -80,7 +80,7 @@ Each figure is from the extracted core (C-only extraction of the drawn buffer_co
 
 The rise at tt is 1.37 times an ideal source's 1.964 us into the same ladder (goal rise_over_ideal of the same run). The configuration of the drawn core, `signoff run signoff/buffer_core.toml`, passes with zero DRC errors in the kit's KLayout deck, an LVS match of 32 devices and 9 ports, and a lumped phase margin of the core alone of at least 56.7 deg (ss_cold), extracted. stage1_rise_peak has the least margin, at the fast hot corner. The settle bench at tt gives peaks of 0.85 mA in the pull-up and 0.35 mA in the pull-down and 0.0016 pC through the pull-down on the rise. M10 peaks at 2.8 mA on the fall, where it sinks the column together with the pull-down. The quiescent bench gives 1.256 uA in the reference diode and 18.95 uA in M10 at rest.
 
-The nine crossings of `make crossings` and the 40-sample trip sweeps of `make trips` are outside CI. Their tables, with the run that made them, are `doc/crossings.md` and `doc/trips.md`. Everything that is not built or not met is listed in `signoff/pending`, which CI prints.
+The nine crossings of `make crossings` and the 40-sample trip sweeps of `make trips` are outside CI. Their tables, with the run that made them, are `doc/crossings.md` and `doc/trips.md`. Every row holds at every crossing on the extracted core, the slowest rise being 3.08 us (ss with bcs passives, 85 C) and the highest stage1 peak 142 mV (ff with wcs passives, 85 C). The pull-up trips 7.4 mV above the input (sigma 0.93 mV) and the pull-down 28.8 mV below (sigma 0.88 mV) at tt, and the dead band stays open in all 40 samples at tt and at ff_hot. Everything that is not built or not met is listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
