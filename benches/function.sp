@@ -13,6 +13,9 @@ vdac dac 0 dc 0.85 pwl(0 0.85 30.000u 0.85 30.010u 0.20 40.225u 0.20 40.235u 1.5
 xcore in out out iref vdd 0 vdd_aux vss_aux vss_sink buffer_core
 xload out far ladder
 
+* the supply's value, for the ramp
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -20,9 +23,9 @@ set wr_vecnames
 set numdgt=12
 
 * supply ramps from 0 V, the reference sink starts once it is up
-let supply = @vdd[dc]
-alter @vdd[pwl] = [ 0 0 10u $&supply ]
-alter @iref[pwl] = [ 0 0 10u 0 11u 1u ]
+* (vdd and iref are the fixture's sources, outside the core)
+alter vdd pwl = [ 0 0 10u $&supply ]
+alter iref pwl = [ 0 0 10u 0 11u 1u ]
 
 * no operating point: every node starts at 0 V with the supply
 save v(far) v(dac) v(out) vpull_up#branch vpull_down#branch

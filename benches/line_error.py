@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from wrdata import BenchError, read_columns
+from wrdata import BenchError, add_run_folder, read_columns, run, run_folder
 
 TRAN_FILE = "function_tran.txt"
 DC_FILE = "function_dc.txt"
@@ -107,33 +107,29 @@ def write_table(path, figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Line error and opposite charge of the function bench.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    add_run_folder(parser)
     parser.add_argument("--first", type=float, required=True, help="start of line 1, s")
     parser.add_argument("--period", type=float, default=10.225e-6, help="line period, s")
     parser.add_argument("--lines", type=int, default=16, help="number of lines")
     args = parser.parse_args(argv)
 
-    try:
-        if not args.dir:
-            raise BenchError("no run folder, give --dir or set SIGNOFF_DIR")
+    def work():
+        folder = run_folder(args.dir)
         if not (math.isfinite(args.first) and math.isfinite(args.period) and args.period > 0 and args.lines > 0):
             raise BenchError("--first must be finite, --period and --lines positive")
 
-        tran = read_columns(os.path.join(args.dir, TRAN_FILE), TRAN_COLUMNS)
-        dc = read_columns(os.path.join(args.dir, DC_FILE), DC_COLUMNS)
+        tran = read_columns(os.path.join(folder, TRAN_FILE), TRAN_COLUMNS)
+        dc = read_columns(os.path.join(folder, DC_FILE), DC_COLUMNS)
         figures = line_figures(tran, dc, args.first, args.period, args.lines)
         shares = [row["opposite_pct"] for row in figures if row["opposite_pct"] is not None]
         if not shares:
             raise BenchError("no line has a step, so the opposite charge has no share")
-        write_table(os.path.join(args.dir, TABLE_FILE), figures)
-    except (BenchError, OSError) as error:
-        print(f"line_error: {error}", file=sys.stderr)
-        return 1
+        write_table(os.path.join(folder, TABLE_FILE), figures)
+        return {"line_error_mv": max(abs(row["error_mv"]) for row in figures),
+                "opposite_charge_pc": max(row["opposite_pc"] for row in figures),
+                "opposite_charge_pct": max(shares)}
 
-    print(f"line_error_mv = {max(abs(row['error_mv']) for row in figures):.6g}")
-    print(f"opposite_charge_pc = {max(row['opposite_pc'] for row in figures):.6g}")
-    print(f"opposite_charge_pct = {max(shares):.6g}")
-    return 0
+    return run("line_error", work)
 
 
 if __name__ == "__main__":

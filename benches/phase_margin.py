@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from wrdata import BenchError, read_columns
+from wrdata import BenchError, add_run_folder, read_columns, run, run_folder
 
 LOADS = ("ladder", "lumped")
 
@@ -45,18 +45,17 @@ def loop_margins(table, load):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Worst phase margin over every unity crossing.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    add_run_folder(parser)
     parser.add_argument("--levels", nargs="+", required=True, help="input levels, as in the file names")
     args = parser.parse_args(argv)
 
-    worst = {load: math.inf for load in LOADS}
-    first_crossing = math.inf
-    try:
-        if not args.dir:
-            raise BenchError("no run folder, give --dir or set SIGNOFF_DIR")
+    def work():
+        folder = run_folder(args.dir)
+        worst = {load: math.inf for load in LOADS}
+        first_crossing = math.inf
         for level in args.levels:
             names = ["frequency"] + [f"{load}_{part}" for load in LOADS for part in ("mag", "phase")]
-            table = read_columns(os.path.join(args.dir, f"stability_{level}.txt"), names)
+            table = read_columns(os.path.join(folder, f"stability_{level}.txt"), names)
             for load in LOADS:
                 margins = loop_margins(table, load)
                 for hertz, degrees in margins:
@@ -64,14 +63,10 @@ def main(argv=None):
                 worst[load] = min(worst[load], min(degrees for _, degrees in margins))
                 if load == "ladder":
                     first_crossing = min(first_crossing, margins[0][0])
-    except (BenchError, OSError) as error:
-        print(f"phase_margin: {error}", file=sys.stderr)
-        return 1
+        return {"ladder_deg": worst["ladder"], "lumped_deg": worst["lumped"],
+                "ladder_crossover_khz": first_crossing / 1e3}
 
-    print(f"ladder_deg = {worst['ladder']:.6g}")
-    print(f"lumped_deg = {worst['lumped']:.6g}")
-    print(f"ladder_crossover_khz = {first_crossing / 1e3:.6g}")
-    return 0
+    return run("phase_margin", work)
 
 
 if __name__ == "__main__":

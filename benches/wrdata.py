@@ -1,6 +1,8 @@
 # Tables written by ngspice's wrdata, read strictly.
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -48,3 +50,27 @@ def read_columns(path, names):
     if np.any(np.diff(scale) <= 0):
         raise BenchError(f"{path}: {names[0]} is not increasing")
     return columns
+
+
+# Running a post step
+
+def add_run_folder(parser):
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+
+
+def run_folder(folder):
+    if not folder:
+        raise BenchError("no run folder, give --dir or set SIGNOFF_DIR")
+    return folder
+
+
+def run(name, work):
+    """Print the figures that work() returns, or its error and exit status 1."""
+    try:
+        figures = work()
+    except (BenchError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0

@@ -8,8 +8,10 @@ T {charge_comparator: pull-up driver with lock} 20 -720 0 0 0.3 0.3 {}
 T {9 fingers, k(I/2 + dI)} 340 -510 0 0 0.2 0.2 {}
 T {holds pull-up off, no current} 350 -345 0 0 0.2 0.2 {}
 T {own well, bulk on source} 350 -320 0 0 0.2 0.2 {}
+T {4u/0.5u: a switch on the up_gate node only} 350 -295 0 0 0.2 0.2 {}
 T {copy at k = 0.55, dI = 10% of kI/2} 340 -210 0 0 0.2 0.2 {}
 T {500 ohm source degeneration damps} 760 -560 0 0 0.2 0.2 {}
+T {14u: at its 0.85 mA peak (tt) the column takes 0.88 nC in 1 us} 760 -400 0 0 0.2 0.2 {}
 T {the driver and ladder loop} 760 -540 0 0 0.2 0.2 {}
 N 100 -560 300 -560 {lab=vdd}
 N 260 -560 260 -530 {lab=vdd}
@@ -150,7 +152,7 @@ N 1220 -340 1200 -340 {lab=rest}
 C {lab_pin.sym} 1200 -340 0 0 {name=p116 sig_type=std_logic lab=rest}
 N 1260 -340 1280 -340 {lab=vss}
 C {lab_pin.sym} 1280 -340 2 0 {name=p117 sig_type=std_logic lab=vss}
-T {input pair of the hold} 1440 -640 0 0 0.2 0.2 {}
+T {input pair of the hold, 1u long to match the replica} 1440 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=Mhold_rest
 l=1u
 w=10u

@@ -9,6 +9,7 @@ T {5 fingers, k(I/2 - dI), dI = 33% of kI/2} 340 -510 0 0 0.2 0.2 {}
 T {keeps pull-down off, no current} 350 -365 0 0 0.2 0.2 {}
 T {half-scale copy, one finger} 340 -210 0 0 0.2 0.2 {}
 T {1 kohm source degeneration} 780 -350 0 0 0.2 0.2 {}
+T {2u: M10 carries the fall (2.8 mA peak at tt), this only helps} 780 -270 0 0 0.2 0.2 {}
 N 100 -560 300 -560 {lab=vdd}
 N 260 -560 260 -530 {lab=vdd}
 N 260 -500 280 -500 {lab=vdd}
