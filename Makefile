@@ -61,6 +61,12 @@ trips: netlist
 	signoff run sweeps/trips.toml -j $(SWEEP_JOBS) --out $(SWEEPS)/trips || [ $$? -eq 1 ]
 	$(PYTHON) sweeps/tables.py trips --run $(SWEEPS)/trips --output doc/trips.md
 
+# Datasheet plots outside CI, from a configuration of their own. Only the PNGs in doc/plots are committed.
+.PHONY: plots
+
+plots: netlist
+	$(PYTHON) plots/plots.py
+
 # LU.b and wide-metal spacing on the drawn core
 rules: layout
 	$(PYTHON) layout/rules.py build/buffer_core.gds

@@ -13,7 +13,8 @@ class BenchError(Exception):
 
 # Reading
 
-def read_columns(path, names):
+def read_rows(path):
+    """Header (lower case) and the rows of numbers of a wrdata table."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = [line.split() for line in handle]
@@ -23,13 +24,7 @@ def read_columns(path, names):
     lines = [fields for fields in lines if fields]
     if not lines:
         raise BenchError(f"{path} is empty")
-
     header = [name.lower() for name in lines[0]]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BenchError(f"{path}: header lacks {' '.join(missing)}")
-    if len(lines) < 3:
-        raise BenchError(f"{path}: fewer than two data rows")
 
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
@@ -42,6 +37,16 @@ def read_columns(path, names):
         if not all(math.isfinite(value) for value in values):
             raise BenchError(f"{path}, row {number}: non-finite value")
         rows.append(values)
+    return header, rows
+
+
+def read_columns(path, names):
+    header, rows = read_rows(path)
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BenchError(f"{path}: header lacks {' '.join(missing)}")
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two data rows")
 
     table = np.array(rows)
     columns = {name: table[:, header.index(name)] for name in names}

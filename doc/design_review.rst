@@ -76,8 +76,12 @@ named, on the extracted core. Runs that belong to later work are marked
      - major
      - Stage1 becomes a model state, and the model bench prints both edge
        errors.
-     - model bench at tt and ss_hot, *not yet run* (the model is not built
-       yet)
+     - model bench in CI at all five corners, printing rise_error_pct and
+       fall_error_pct against the transistors' settle deck on the extracted
+       core; at most 1.22% on the rise (ff_cold) and 2.72% on the fall
+       (ss_hot). The function bench's 16 levels are not compared one by one
+       with the model; the model's 256 gray lines are judged on their own
+       (gray_error_mv)
    * - The stated areas miss the 1.2 mV offset target
      - A 40 um2 pair and a 40 um2 load mirror give 1.27 mV.
      - minor
@@ -126,7 +130,9 @@ named, on the extracted core. Runs that belong to later work are marked
      - major
      - Stage1 and miller become model states, with the hold's current taken
        from a block simulation.
-     - model bench, *not yet run* (the model is not built yet)
+     - model bench in CI at all five corners; the hold's current against
+       the error and miller is one of its block sweeps, and the model's rise
+       is within 1.22% of the transistors' at every corner
    * - The extracted core breaks the device probes
      - The settle bench read M10 through a device probe, which a flat
        extraction renumbers. The wire loads would also appear in the LVS

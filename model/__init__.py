@@ -1,0 +1,1 @@
+"""Behavioural model of one column-buffer channel, built from block simulations."""

@@ -1,0 +1,226 @@
+"""Parameter file of the model, as written by the model bench."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# Layout of the file: scalars, axes (increasing), curves on one axis, surfaces on two
+
+SCALARS = {
+    "first_stage": ("tail", "gm1", "stage1_rest", "conductance"),
+    "drivers": ("up_trip", "down_trip", "up_start", "down_start", "up_delay", "down_delay"),
+    "hold": ("miller_rest",),
+    "passives": ("cc", "rz", "c1", "c_miller", "c_out"),
+    "matching": ("pair_area", "load_area", "avt_p", "avt_n", "abeta_p", "abeta_n",
+                 "gm_load", "load_current"),
+}
+
+AXES = {
+    "first_stage": ("error",),
+    "drivers": ("out", "error"),
+    "output_stage": ("out", "stage1"),
+    "hold": ("error", "miller"),
+    "offset": ("level",),
+    "noise": ("frequency",),
+}
+
+CURVES = {
+    ("first_stage", "current"): "error",
+    ("output_stage", "m9"): "out",
+    ("offset", "systematic"): "level",
+    ("noise", "density"): "frequency",
+}
+
+SURFACES = {
+    ("drivers", "pull_up"): ("out", "error"),
+    ("drivers", "pull_down"): ("out", "error"),
+    ("output_stage", "m10"): ("out", "stage1"),
+    ("hold", "current"): ("error", "miller"),
+}
+
+POSITIVE = {
+    ("first_stage", "tail"), ("first_stage", "gm1"),
+    ("drivers", "up_start"), ("drivers", "down_start"),
+    ("drivers", "up_delay"), ("drivers", "down_delay"),
+    ("passives", "cc"), ("passives", "rz"), ("passives", "c1"),
+    ("passives", "c_miller"), ("passives", "c_out"),
+    ("matching", "pair_area"), ("matching", "load_area"), ("matching", "gm_load"),
+    ("matching", "load_current"),
+}
+
+NOT_NEGATIVE = {
+    ("matching", "avt_p"), ("matching", "avt_n"), ("matching", "abeta_p"), ("matching", "abeta_n"),
+}
+
+# Currents that are >= 0 by the file's sign convention. A few nA of leakage can come out
+# negative from the sweeps, so we accept down to -1 uA, far above leakage and far below
+# any driver or M9 current with its sign flipped.
+SOURCING = {("drivers", "pull_up"), ("drivers", "pull_down"), ("output_stage", "m10"),
+            ("output_stage", "m9")}
+SIGN_TOLERANCE = 1e-6
+
+NOISE_BAND = (1.0, 1e6)
+
+# The driver tables must reach beyond both trips, so that a full step finds the drivers on.
+TRIP_MARGIN = 5e-3
+
+
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    vdd: float
+    temp: float
+    first_stage: dict
+    drivers: dict
+    output_stage: dict
+    hold: dict
+    passives: dict
+    offset: dict
+    matching: dict
+    noise: dict
+    path: str
+
+
+# Checks
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{name}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ParameterError(f"{name}: {value!r} is not finite")
+    return float(value)
+
+
+def _group(data, group):
+    if group not in data:
+        raise ParameterError(f"{group}: missing")
+    if not isinstance(data[group], dict):
+        raise ParameterError(f"{group}: not an object")
+    return data[group]
+
+
+def _field(data, group, key):
+    fields = _group(data, group)
+    if key not in fields:
+        raise ParameterError(f"{group}.{key}: missing")
+    return fields[key]
+
+
+def _vector(name, value, length=None):
+    if not isinstance(value, list):
+        raise ParameterError(f"{name}: not a list")
+    if length is not None and len(value) != length:
+        raise ParameterError(f"{name}: {len(value)} values, expected {length}")
+    return np.array([_number(f"{name}[{k}]", item) for k, item in enumerate(value)])
+
+
+def _axis(name, value):
+    axis = _vector(name, value)
+    if len(axis) < 2:
+        raise ParameterError(f"{name}: an axis needs at least 2 values")
+    if not np.all(np.diff(axis) > 0):
+        raise ParameterError(f"{name}: not increasing")
+    return axis
+
+
+def _surface(name, value, rows, columns):
+    if not isinstance(value, list):
+        raise ParameterError(f"{name}: not a list")
+    if len(value) != rows:
+        raise ParameterError(f"{name}: {len(value)} rows, expected {rows}")
+    return np.array([_vector(f"{name}[{k}]", row, columns) for k, row in enumerate(value)])
+
+
+# Loading
+
+def check(data, path="<data>"):
+    """Validate the decoded JSON of a parameter file and return Parameters."""
+    if not isinstance(data, dict):
+        raise ParameterError("the file is not a JSON object")
+
+    if "corner" not in data:
+        raise ParameterError("corner: missing")
+    if not isinstance(data["corner"], str):
+        raise ParameterError("corner: not a string")
+    vdd = _number("vdd", data["vdd"]) if "vdd" in data else None
+    temp = _number("temp", data["temp"]) if "temp" in data else None
+    if vdd is None:
+        raise ParameterError("vdd: missing")
+    if temp is None:
+        raise ParameterError("temp: missing")
+
+    groups = {name: {} for name in ("first_stage", "drivers", "output_stage", "hold",
+                                     "passives", "offset", "matching", "noise")}
+
+    for group, keys in SCALARS.items():
+        for key in keys:
+            groups[group][key] = _number(f"{group}.{key}", _field(data, group, key))
+    for group, keys in AXES.items():
+        for key in keys:
+            groups[group][key] = _axis(f"{group}.{key}", _field(data, group, key))
+    for (group, key), axis in CURVES.items():
+        groups[group][key] = _vector(f"{group}.{key}", _field(data, group, key),
+                                     len(groups[group][axis]))
+    for (group, key), (rows, columns) in SURFACES.items():
+        groups[group][key] = _surface(f"{group}.{key}", _field(data, group, key),
+                                      len(groups[group][rows]), len(groups[group][columns]))
+
+    for group, key in POSITIVE:
+        if groups[group][key] <= 0:
+            raise ParameterError(f"{group}.{key}: must be positive, got {groups[group][key]!r}")
+    for group, key in NOT_NEGATIVE:
+        if groups[group][key] < 0:
+            raise ParameterError(f"{group}.{key}: must not be negative, got {groups[group][key]!r}")
+    for group, key in SOURCING:
+        if np.min(groups[group][key]) < -SIGN_TOLERANCE:
+            raise ParameterError(f"{group}.{key}: negative current {np.min(groups[group][key])!r}, "
+                                 f"the sign convention makes it >= 0")
+    if np.min(groups["noise"]["density"]) < 0:
+        raise ParameterError("noise.density: negative density")
+
+    drivers = groups["drivers"]
+    if not drivers["down_trip"] < 0 < drivers["up_trip"]:
+        raise ParameterError(f"drivers.up_trip, drivers.down_trip: expected down_trip < 0 < up_trip, "
+                             f"got {drivers['down_trip']!r} and {drivers['up_trip']!r}")
+    if drivers["error"][0] > drivers["down_trip"] - TRIP_MARGIN or \
+            drivers["error"][-1] < drivers["up_trip"] + TRIP_MARGIN:
+        raise ParameterError("drivers.error: does not reach 5 mV beyond both trips")
+    for side in ("up", "down"):
+        if drivers[f"{side}_start"] >= drivers[f"{side}_delay"]:
+            raise ParameterError(f"drivers.{side}_start: must come before drivers.{side}_delay")
+    for row, level in enumerate(drivers["out"]):
+        if drivers["pull_up"][row][-1] <= 0:
+            raise ParameterError(f"drivers.pull_up[{row}]: no current at the top of the error axis (out {level:g} V)")
+        if drivers["pull_down"][row][0] <= 0:
+            raise ParameterError(f"drivers.pull_down[{row}]: no current at the bottom of the error axis (out {level:g} V)")
+
+    frequency = groups["noise"]["frequency"]
+    low, high = NOISE_BAND
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise ParameterError(f"noise.frequency: {frequency[0]:g} to {frequency[-1]:g} Hz "
+                             f"does not cover {low:g} to {high:g} Hz")
+
+    return Parameters(corner=data["corner"], vdd=vdd, temp=temp, path=str(path), **groups)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise ParameterError(f"{path}: no such file") from None
+    except OSError as error:
+        raise ParameterError(f"{path}: {error.strerror}") from None
+    try:
+        data = json.loads(text, parse_constant=lambda name: float(name))
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: not JSON ({error})") from None
+    return check(data, path)

@@ -1,0 +1,497 @@
+# Tests for the parsing in benches/model_bench.py, on synthetic block outputs with known answers.
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model_bench"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_bench  # noqa: E402
+from wrdata import BenchError  # noqa: E402
+
+TAIL = 7.5e-6
+GM1 = 8.9e-5
+REST = 0.5916
+DRIVER_OUTS = (0.2, 0.85, 1.5)
+PULL_UP_PEAK = 0.8e-3
+PULL_DOWN_PEAK = 0.3e-3
+SWITCH_WIDTH = 0.3e-3
+
+
+# Writing wrdata tables as ngspice does (wr_vecnames, wr_singlescale)
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<18}" for name in names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
+
+
+def nested(inner, outer):
+    """Inner sweep fastest, as ngspice's dc with two sources writes it."""
+    return np.tile(inner, len(outer)), np.repeat(outer, len(inner))
+
+
+def sweep(start, stop, step):
+    return start + step * np.arange(round((stop - start) / step) + 1)
+
+
+def pull_up(error, out):
+    trip = 7.3e-3 + 1e-3 * (out - 0.85)
+    return PULL_UP_PEAK / (1 + np.exp(-(error - trip) / SWITCH_WIDTH))
+
+
+def pull_down(error, out):
+    trip = -29e-3 - 1e-3 * (out - 0.85)
+    return PULL_DOWN_PEAK / (1 + np.exp((error - trip) / SWITCH_WIDTH))
+
+
+def up_crossing(out):
+    return 7.3e-3 + 1e-3 * (out - 0.85) - SWITCH_WIDTH * math.log(PULL_UP_PEAK / 1e-6 - 1)
+
+
+def down_crossing(out):
+    return -29e-3 - 1e-3 * (out - 0.85) + SWITCH_WIDTH * math.log(PULL_DOWN_PEAK / 1e-6 - 1)
+
+
+# First stage
+
+def write_first_stage(folder, tail=TAIL, gm1=GM1, sign=-1):
+    error = sweep(-0.3, 0.3, 2e-3)
+    write_table(folder / "model_first_stage.txt", ["v-sweep", "pair"],
+                [error, sign * tail * np.tanh(gm1 * error / tail) + 5e-8])
+    stage1 = sweep(REST - 0.02, REST + 0.02, 1e-3) + 0.0003
+    out_current = 19e-6 - 19e-6 * np.exp((stage1 - REST) / 0.0376)
+    write_table(folder / "model_rest.txt", ["v-sweep", "i(vout)"], [stage1, out_current])
+
+
+def test_first_stage_recovers_tail_and_gm1(tmp_path):
+    write_first_stage(tmp_path)
+    stage, at_balance = model_bench.first_stage(tmp_path)
+    assert stage["tail"] == pytest.approx(TAIL, rel=0.01)
+    assert stage["gm1"] == pytest.approx(GM1, rel=0.01)
+    assert stage["stage1_rest"] == pytest.approx(REST, abs=1e-4)
+    assert at_balance == pytest.approx(5e-8, rel=1e-3)
+    assert stage["current"][0] > 0 > stage["current"][-1]
+
+
+def test_first_stage_with_other_numbers(tmp_path):
+    write_first_stage(tmp_path, tail=2 * TAIL, gm1=1.5 * GM1)
+    stage, _ = model_bench.first_stage(tmp_path)
+    assert stage["tail"] == pytest.approx(2 * TAIL, rel=0.01)
+    assert stage["gm1"] == pytest.approx(1.5 * GM1, rel=0.01)
+
+
+def test_first_stage_of_the_wrong_sign_fails(tmp_path):
+    write_first_stage(tmp_path, sign=1)
+    with pytest.raises(BenchError, match="does not fall"):
+        model_bench.first_stage(tmp_path)
+
+
+def test_first_stage_missing_file_fails(tmp_path):
+    write_first_stage(tmp_path)
+    (tmp_path / "model_first_stage.txt").unlink()
+    with pytest.raises(BenchError, match="cannot read"):
+        model_bench.first_stage(tmp_path)
+
+
+@pytest.mark.parametrize("case", ["garbled_first_stage.txt", "truncated_first_stage.txt"])
+def test_first_stage_garbled_file_fails(tmp_path, case):
+    write_first_stage(tmp_path)
+    shutil.copy(CASES / case, tmp_path / "model_first_stage.txt")
+    with pytest.raises(BenchError, match="row 4"):
+        model_bench.first_stage(tmp_path)
+
+
+def test_empty_file_fails(tmp_path):
+    write_first_stage(tmp_path)
+    (tmp_path / "model_first_stage.txt").write_text("")
+    with pytest.raises(BenchError, match="empty"):
+        model_bench.first_stage(tmp_path)
+
+
+def test_non_finite_value_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" v-sweep pair\n 0.0 1.0\n 0.1 nan\n")
+    with pytest.raises(BenchError, match="non-finite"):
+        model_bench.read_table(path, ["v-sweep", "pair"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" v-sweep pair\n 0.0 1.0\n 0.1 2.0\n")
+    with pytest.raises(BenchError, match="lacks i"):
+        model_bench.read_table(path, ["v-sweep", "i(vout)"])
+
+
+# Drivers and trips
+
+def write_drivers(folder, outs=DRIVER_OUTS):
+    windows = {"coarse": sweep(-0.1, 0.1, 10e-3),
+               "up": sweep(5.1e-3, 12.1e-3, 0.25e-3),
+               "down": sweep(-34.1e-3, -27.1e-3, 0.25e-3)}
+    for part, error in windows.items():
+        inner, outer = nested(error, np.array(outs))
+        write_table(folder / f"model_drivers_{part}.txt",
+                    ["v-sweep", "v(out)", "vpull_up#branch", "vpull_down#branch"],
+                    [inner, outer, pull_up(inner, outer), pull_down(inner, outer)])
+
+
+def test_trips_found_at_rest_with_their_signs(tmp_path):
+    write_drivers(tmp_path)
+    tables = model_bench.drivers(tmp_path)
+    assert tables["up_trip"] == pytest.approx(up_crossing(0.85), abs=0.05e-3)
+    assert tables["down_trip"] == pytest.approx(down_crossing(0.85), abs=0.05e-3)
+    assert tables["up_trip"] > 0 > tables["down_trip"]
+
+
+def test_driver_tables_are_out_by_error(tmp_path):
+    write_drivers(tmp_path)
+    tables = model_bench.drivers(tmp_path)
+    error = np.array(tables["error"])
+    assert tables["out"] == pytest.approx(list(DRIVER_OUTS))
+    assert np.all(np.diff(error) > 0)
+    assert len(tables["pull_up"]) == len(DRIVER_OUTS)
+    for row, out in enumerate(DRIVER_OUTS):
+        assert tables["pull_up"][row] == pytest.approx(pull_up(error, out), rel=1e-6, abs=1e-15)
+        assert tables["pull_down"][row] == pytest.approx(pull_down(error, out), rel=1e-6, abs=1e-15)
+
+    # coarse points inside a fine window give way to it
+    rounded = np.round(error, 6)
+    assert 0.0 in rounded and 0.02 in rounded and -0.04 in rounded
+    assert 0.01 not in rounded and -0.03 not in rounded
+    assert len(error) == 21 - 2 + 2 * 29
+
+
+def test_driver_on_at_balance_fails(tmp_path):
+    error = sweep(-0.1, 0.1, 20e-3)
+    current = 1e-4 * np.ones_like(error)
+    with pytest.raises(BenchError, match="no single trip"):
+        model_bench.trip_from_balance(error, current, "pull-up")
+
+
+def test_trip_below_balance_is_negative(tmp_path):
+    error = sweep(-0.05, 0.05, 0.5e-3)
+    assert model_bench.trip_from_balance(error, pull_down(error, 0.85), "pull-down") < 0
+    assert model_bench.trip_from_balance(error, pull_up(error, 0.85), "pull-up") > 0
+
+
+def test_driver_current_of_the_wrong_sign_fails(tmp_path):
+    write_drivers(tmp_path)
+    path = tmp_path / "model_drivers_up.txt"
+    table = model_bench.read_table(path, ["v-sweep", "v(out)", "vpull_up#branch", "vpull_down#branch"])
+    write_table(path, ["v-sweep", "v(out)", "vpull_up#branch", "vpull_down#branch"],
+                [table["v-sweep"], table["v(out)"], -table["vpull_up#branch"], table["vpull_down#branch"]])
+    with pytest.raises(BenchError, match="wrong way"):
+        model_bench.drivers(tmp_path)
+
+
+def test_uneven_nested_sweep_fails(tmp_path):
+    write_drivers(tmp_path)
+    path = tmp_path / "model_drivers_coarse.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(BenchError, match="equal sweeps"):
+        model_bench.drivers(tmp_path)
+
+
+# Comparator delays
+
+def write_step(folder, side, delay, lag):
+    time = sweep(0, 350e-9, 2e-9)
+    level = 0.107 if side == "up" else -0.128
+    drive = np.interp(time, [0, 20e-9, 21e-9, 1], [0, 0, level, level])
+    start = 20.5e-9 + delay
+    current = np.where(time > start, 0.8e-3 * (1 - np.exp(-(time - start) / lag)), 0.0)
+    column = "vpull_up#branch" if side == "up" else "vpull_down#branch"
+    write_table(folder / f"model_step_{side}.txt", ["time", "v(dac)", "v(out)", column],
+                [time, 0.85 + drive, np.full_like(time, 0.85), current])
+
+
+def test_delays_from_step_to_half_current(tmp_path):
+    write_step(tmp_path, "up", 50e-9, 30e-9)
+    write_step(tmp_path, "down", 80e-9, 20e-9)
+    found = model_bench.delays(tmp_path)
+    assert found["up_delay"] == pytest.approx(50e-9 + 30e-9 * math.log(2), abs=0.5e-9)
+    assert found["down_delay"] == pytest.approx(80e-9 + 20e-9 * math.log(2), abs=0.5e-9)
+    assert found["up_start"] == pytest.approx(50e-9 + 30e-9 * math.log(1 / 0.9), abs=0.5e-9)
+    assert found["down_start"] == pytest.approx(80e-9 + 20e-9 * math.log(1 / 0.9), abs=0.5e-9)
+
+
+def test_step_the_wrong_way_fails(tmp_path):
+    write_step(tmp_path, "up", 50e-9, 30e-9)
+    write_step(tmp_path, "down", 80e-9, 20e-9)
+    shutil.copy(tmp_path / "model_step_down.txt", tmp_path / "model_step_up.txt")
+    with pytest.raises(BenchError):
+        model_bench.delays(tmp_path)
+
+
+def test_driver_that_never_turns_on_fails(tmp_path):
+    write_step(tmp_path, "up", 400e-9, 30e-9)
+    write_step(tmp_path, "down", 80e-9, 20e-9)
+    with pytest.raises(BenchError, match="never turned on"):
+        model_bench.delays(tmp_path)
+
+
+# Output stage
+
+def m10(out, stage1):
+    return 1e-3 * stage1 ** 2 * (1 + 0.5 * out)
+
+
+def m9(out):
+    return 19e-6 * (1 - 0.01 * out)
+
+
+def write_output_stage(folder):
+    stage1 = {"coarse": sweep(0, 1.6, 0.1), "fine": sweep(REST - 0.15, REST + 0.15, 0.01)}
+    outs = {"low": sweep(0.1, 0.5, 0.1), "high": sweep(0.8, 1.7, 0.3)}
+    for group, out_values in outs.items():
+        for part, axis in stage1.items():
+            inner, outer = nested(axis, out_values)
+            leak = np.full_like(inner, 1e-12)
+            write_table(folder / f"model_output_{part}_{group}.txt",
+                        ["v-sweep", "v(out)", "vsink#branch", "i(vout)", "vpull_up#branch", "vpull_down#branch"],
+                        [inner, outer, m10(outer, inner), m9(outer) - m10(outer, inner), leak, leak])
+
+
+def test_output_stage_tables_are_out_by_stage1(tmp_path):
+    write_output_stage(tmp_path)
+    tables = model_bench.output_stage(tmp_path)
+    outs = np.array(tables["out"])
+    stage1 = np.array(tables["stage1"])
+    assert outs == pytest.approx([0.1, 0.2, 0.3, 0.4, 0.5, 0.8, 1.1, 1.4, 1.7])
+    assert stage1[0] == pytest.approx(0) and stage1[-1] == pytest.approx(1.6)
+    assert np.all(np.diff(stage1) > 0)
+    assert np.min(np.diff(stage1)) == pytest.approx(0.01, rel=1e-3)
+    assert len(tables["m10"]) == len(outs) and len(tables["m10"][0]) == len(stage1)
+    for row, out in enumerate(outs):
+        assert tables["m10"][row] == pytest.approx(m10(out, stage1), rel=1e-6, abs=1e-15)
+    assert tables["m9"] == pytest.approx(m9(outs), rel=1e-6)
+
+
+# Hold
+
+def hold_current(error, miller):
+    enable = 1 / (1 + np.exp(-(error - 7.3e-3) / SWITCH_WIDTH))
+    return enable * 2e-4 * (0.62 - miller) + 1e-12
+
+
+def test_hold_table_is_error_by_miller(tmp_path):
+    miller = sweep(REST - 0.5, REST + 0.5, 0.1)
+    for part, errors in (("coarse", sweep(-0.1, 0.1, 20e-3)), ("up", sweep(5e-3, 12e-3, 0.5e-3))):
+        inner, outer = nested(miller, errors)
+        write_table(tmp_path / f"model_hold_{part}.txt", ["v-sweep", "v(dac)", "v(out)", "i(vmiller)"],
+                    [inner, 0.85 + outer, np.full_like(inner, 0.85), hold_current(outer, inner)])
+    tables = model_bench.hold(tmp_path, 0.58)
+    error = np.array(tables["error"])
+    assert tables["miller"] == pytest.approx(miller)
+    assert len(tables["current"]) == len(error) and len(tables["current"][0]) == len(miller)
+    for row, value in enumerate(error):
+        assert tables["current"][row] == pytest.approx(hold_current(value, miller), rel=1e-6, abs=1e-12)
+    assert tables["miller_rest"] == 0.58
+
+
+# Passives from the four small-signal runs
+
+def write_ac(folder, cc, rz, c1, c_miller, c_out, conductance, gm_load, frequency=1e5):
+    omega = 2 * math.pi * frequency
+    runs = {
+        "stage1": {"i(vmiller)": 1 / rz, "i(vstage1)": -(conductance + 1j * omega * c1), "i(vout)": -4.8e-4},
+        "miller": {"i(vmiller)": -(1 / rz + 1j * omega * (cc + c_miller)), "i(vout)": 1j * omega * cc},
+        "out": {"i(vmiller)": 1j * omega * cc, "i(vout)": -(8.8e-6 + 1j * omega * (cc + c_out))},
+    }
+    runs["miller"]["i(vstage1)"] = 1 / rz + runs["miller"]["i(vmiller)"]
+    runs["out"]["i(vstage1)"] = GM1 + runs["out"]["i(vmiller)"]
+    mirror = 1e-6 / (gm_load + 1j * omega * 2e-13)
+    runs["mirror"] = {"i(vstage1)": -gm_load * mirror, "i(vmiller)": 0j, "v(xcore.mirror)": mirror}
+    for name, values in runs.items():
+        names, columns = ["frequency"], [np.array([frequency])]
+        for vector, value in values.items():
+            names += [vector, vector]
+            columns += [np.array([value.real]), np.array([value.imag])]
+        write_table(folder / f"model_ac_{name}.txt", names, columns)
+
+
+def test_passives_recovered(tmp_path):
+    write_ac(tmp_path, cc=5.1e-12, rz=51e3, c1=0.3e-12, c_miller=0.04e-12, c_out=3.6e-12,
+             conductance=2e-7, gm_load=1.9e-5)
+    found, conductance, gm_load = model_bench.passives(tmp_path)
+    assert found["cc"] == pytest.approx(5.1e-12, rel=1e-6)
+    assert found["rz"] == pytest.approx(51e3, rel=1e-6)
+    assert found["c1"] == pytest.approx(0.3e-12, rel=1e-6)
+    assert found["c_miller"] == pytest.approx(0.04e-12, rel=1e-4)
+    assert found["c_out"] == pytest.approx(3.6e-12, rel=1e-6)
+    assert conductance == pytest.approx(2e-7, rel=1e-4)
+    assert gm_load == pytest.approx(1.9e-5, rel=1e-6)
+
+
+def test_passive_of_the_wrong_sign_fails(tmp_path):
+    write_ac(tmp_path, cc=-5.1e-12, rz=51e3, c1=0.3e-12, c_miller=0.04e-12, c_out=3.6e-12,
+             conductance=2e-7, gm_load=1.9e-5)
+    with pytest.raises(BenchError, match="not positive"):
+        model_bench.passives(tmp_path)
+
+
+def test_complex_column_read_as_pair(tmp_path):
+    write_ac(tmp_path, cc=5.1e-12, rz=51e3, c1=0.3e-12, c_miller=0.04e-12, c_out=3.6e-12,
+             conductance=2e-7, gm_load=1.9e-5)
+    table = model_bench.read_table(tmp_path / "model_ac_miller.txt", ["i(vout)"])
+    assert table["i(vout)"][0] == pytest.approx(1j * 2 * math.pi * 1e5 * 5.1e-12)
+
+
+# Closed loop
+
+def test_offset_and_noise_tables(tmp_path):
+    level = sweep(0.2, 1.5, 0.05)
+    write_table(tmp_path / "model_offset.txt", ["v-sweep", "v(out)"], [level, level - 1e-3 + 1e-3 * level])
+    found = model_bench.offset(tmp_path)
+    assert found["level"][0] == pytest.approx(0.2) and found["level"][-1] == pytest.approx(1.5)
+    assert found["systematic"] == pytest.approx(-1e-3 + 1e-3 * level, abs=1e-12)
+
+    frequency = 10 ** sweep(0, 6, 0.05)
+    write_table(tmp_path / "model_noise.txt", ["frequency", "onoise_spectrum"], [frequency, 1e-6 / np.sqrt(frequency)])
+    assert model_bench.noise(tmp_path)["density"] == pytest.approx(1e-6 / np.sqrt(frequency))
+
+    write_table(tmp_path / "model_noise.txt", ["frequency", "onoise_spectrum"], [frequency, 0 * frequency])
+    with pytest.raises(BenchError, match="not positive"):
+        model_bench.noise(tmp_path)
+
+
+# Matching
+
+def test_areas_from_netlist():
+    pair, load = model_bench.areas((CASES / "netlist_fragment.spice").read_text())
+    assert pair == pytest.approx((10 * 1 + 10 * 1 + 2 * 20 * 1.5) * 1e-12)
+    assert load == pytest.approx((3 * 10 + 4 * 10) * 1e-12)
+
+
+def test_areas_from_schematic_netlist():
+    text = ("XMinp stage1 inp tail vdd sg13_hv_pmos w=160u l=1u ng=16 m=1\n"
+            "XMdiode mirror mirror vss vss sg13_hv_nmos w=6u l=10u ng=2 m=1\n")
+    pair, load = model_bench.areas(text)
+    assert pair == pytest.approx(160e-12)
+    assert load == pytest.approx(60e-12)
+
+
+def test_netlist_without_pair_fails():
+    with pytest.raises(BenchError, match="inp"):
+        model_bench.areas("X6 mirror mirror vss vss sg13_hv_nmos w=3u l=10u\n")
+
+
+def test_mismatch_coefficients():
+    found = model_bench.mismatch_coefficients((CASES / "mismatch_fragment.lib").read_text())
+    assert found["avt_p"] == pytest.approx(5.2e-9)
+    assert found["avt_n"] == pytest.approx(11e-9)
+    assert found["abeta_p"] == pytest.approx(3.1e-9)
+    assert found["abeta_n"] == pytest.approx(6e-9)
+
+
+def test_mismatch_library_without_a_coefficient_fails():
+    text = (CASES / "mismatch_fragment.lib").read_text().replace("pmos_factuo_mm", "pmos_other")
+    with pytest.raises(BenchError, match="pmos_factuo_mm"):
+        model_bench.mismatch_coefficients(text)
+
+
+# ngspice logs and decks
+
+def test_settle_figures_from_log():
+    found = model_bench.echoed((CASES / "settle_log.txt").read_text(), ("rise_us", "fall_us"), "settle")
+    assert found == {"rise_us": 2.6811, "fall_us": 2.166}
+
+
+def test_settle_figure_missing_or_twice_fails():
+    text = (CASES / "settle_log.txt").read_text()
+    with pytest.raises(BenchError, match="fall_us printed 0"):
+        model_bench.echoed(text.replace("fall_us = 2.166\n", ""), ("rise_us", "fall_us"), "settle")
+    with pytest.raises(BenchError, match="rise_us printed 2"):
+        model_bench.echoed(text + "rise_us = 3.0\n", ("rise_us", "fall_us"), "settle")
+    with pytest.raises(BenchError, match="not a number"):
+        model_bench.echoed(text.replace("2.166", "2.1x6"), ("rise_us", "fall_us"), "settle")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  x  when(WHEN) : out of interval",
+    " meas dc up_rough when vpull_up#branch=1u rise=1 failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.5e-05",
+    "tran simulation(s) aborted",
+])
+def test_log_faults_are_caught(line):
+    with pytest.raises(BenchError, match="ngspice reports"):
+        model_bench.check_log(f"Circuit: test\n{line}\nNote: done\n", "test")
+
+
+def test_clean_log_passes():
+    model_bench.check_log("Note: Starting dynamic gmin stepping\nWarning: spice3 gmin stepping failed\n", "test")
+
+
+def test_settle_deck_takes_the_core_from_signoff():
+    text = model_bench.settle_deck((ROOT / "benches" / "settle.sp").read_text(), "/run/header.spice", "/run/cells.spice")
+    assert ".include /run/header.spice\n.include /run/cells.spice\n" in text
+    assert "spice/buffer_core.spice" not in text
+    assert f".include {ROOT / 'benches' / 'channel.spice'}\n" in text
+    assert 'echo "rise_us = $&rise_us"' in text
+
+
+@pytest.mark.parametrize("deck", ["open_loop.sp", "closed_loop.sp"])
+def test_block_decks_expand(deck):
+    text = (ROOT / "benches" / "model" / deck).read_text()
+    expanded = model_bench.expand_template(text, "/run/header.spice", "/run/cells.spice")
+    assert "$SIGNOFF" not in expanded and "set num_threads=1" in expanded
+    with pytest.raises(BenchError, match="lacks"):
+        model_bench.expand_template(text.replace(".include $SIGNOFF_NETLIST\n", ""), "h", "n")
+
+
+def fake_ngspice(folder, script):
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}")
+
+
+def test_error_line_from_ngspice_fails(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path / "bin", "echo 'Error: no such vector pair' >&2\ntouch model_offset.txt\nexit 0\n")
+    monkeypatch.setenv("PATH", env["PATH"])
+    with pytest.raises(BenchError, match="no such vector"):
+        model_bench.simulate(tmp_path, "deck", "title\n.end\n", ("model_offset.txt",))
+
+
+def test_missing_output_from_ngspice_fails(tmp_path, monkeypatch):
+    (tmp_path / "model_offset.txt").write_text("left from an earlier run\n")
+    env = fake_ngspice(tmp_path / "bin", "exit 0\n")
+    monkeypatch.setenv("PATH", env["PATH"])
+    with pytest.raises(BenchError, match="wrote no model_offset.txt"):
+        model_bench.simulate(tmp_path, "deck", "title\n.end\n", ("model_offset.txt",))
+
+
+def test_ngspice_exit_status_fails(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path / "bin", "exit 3\n")
+    monkeypatch.setenv("PATH", env["PATH"])
+    with pytest.raises(BenchError, match="status 3"):
+        model_bench.simulate(tmp_path, "deck", "title\n.end\n", ())
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(BenchError, match="not installed"):
+        model_bench.simulate(tmp_path, "deck", "title\n.end\n", ())
+
+
+def test_bench_without_signoff_prints_no_figure(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py")], capture_output=True,
+                            text=True, env=env, cwd=tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "environment" in result.stderr and "SIGNOFF_HEADER" in result.stderr

@@ -40,6 +40,8 @@ The five leaf cells are xschem schematics in `xschem/`, netlisted into `build/` 
 | buffer_core | inp inn out iref vdd vss vdd_aux vss_aux vss_sink | the five leaves wired, the block that is drawn |
 | column_buffer_low | in out iref vdd vss | buffer_core with inn tied to out and vdd_aux, vss_aux and vss_sink on vdd and vss |
 
+The channel has no clock and no digital block, so it has no logic bench, reset test or digital flow.
+
 Every ratio is set from the real reference current. The bench sinks 1 uA from iref with 10 Mohm in parallel, so the diode carries 1.26 uA and a 4u/3u unit finger carries 0.25 uA. The driver pins and M10's source are separate ports so that the benches can measure their currents through 0 V sources. No figure rests on a device probe, because the extraction renumbers devices.
 
 ## Layout
@@ -52,7 +54,7 @@ The core is 145.4 um by 125.2 um, 18,192 um² (buffer_core.area_um2 of the run b
 
 ## Results
 
-Each figure is from the extracted core (C-only extraction of the drawn buffer_core), in the run `signoff run signoff/column_buffer_low.toml` of this revision, at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot). Where a row is held at one corner only, that corner is named. The rows below the line are the design's own budgets, held in the same configuration.
+Each figure is from the extracted core (C-only extraction of the drawn buffer_core), or from the model built on it where the status says so, in the run `signoff run signoff/column_buffer_low.toml` of this revision, at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot). Where a row is held at one corner only, that corner is named. The rows below the line are the design's own budgets, held in the same configuration.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -66,8 +68,8 @@ Each figure is from the extracted core (C-only extraction of the drawn buffer_co
 | phase_margin_ladder | at least 45 deg | 82.6 deg | ff_hot | met, extracted |
 | function_typical | at most 2.5 mV | 0.006 mV | tt | met, extracted |
 | function | at most 2.5 mV | 0.010 mV | ss_hot | met, extracted |
-| gray_level_error | at most 2.5 mV | none | | open, the model is not built |
-| model_agreement | at most 15% | none | | open, the model is not built |
+| gray_level_error | at most 2.5 mV | 0.042 mV | ff_hot | met, model |
+| model_agreement | at most 15% | 1.22% | ff_cold | met, model against extracted |
 | settling_rise_fast (stretch) | at most 2.5 us | 2.68 us | tt | missed, extracted |
 | settling_fall_fast (stretch) | at most 2.5 us | 2.17 us | tt | met, extracted |
 | output_noise (stretch) | at most 200 uV | 23.1 uV | ff_hot | met, extracted |
@@ -82,6 +84,14 @@ The rise at tt is 1.37 times an ideal source's 1.964 us into the same ladder (go
 
 The nine crossings of `make crossings` and the 40-sample trip sweeps of `make trips` are outside CI. Their tables, with the run that made them, are `doc/crossings.md` and `doc/trips.md`. Every row holds at every crossing on the extracted core, the slowest rise being 3.08 us (ss with bcs passives, 85 C) and the highest stage1 peak 142 mV (ff with wcs passives, 85 C). The pull-up trips 7.4 mV above the input (sigma 0.93 mV) and the pull-down 28.8 mV below (sigma 0.88 mV) at tt, and the dead band stays open in all 40 samples at tt and at ff_hot. Everything that is not built or not met is listed in `signoff/pending`, which CI prints.
 
+## Model
+
+`model/` is a Python model of the channel, built at each corner from block simulations of the extracted core. The model bench (`benches/model_bench.py`, a command bench of the sign-off run) holds stage1 and out open loop and sweeps the input, which gives the first stage's tail current I and gm1, both drivers' current against the error and out, both trips and the Miller hold's current against the error and miller. It then sweeps stage1 against out for M10 and M9, steps the input past each trip for the comparators' delays, and takes Cc, Rz, C1 and the node capacitances from small-signal runs, the systematic offset from a closed-loop sweep and the noise density from a .noise run. The pair's and load's areas come from the netlist and the mismatch coefficients from the kit's model files. All of it goes into one parameter file in the run folder.
+
+The model's states are stage1, miller, out, the ten nodes of the column and the two comparator nodes. The first stage drives -I tanh(gm1 e / I) into C1 at stage1, Rz joins stage1 to miller and Cc joins miller to out, and M10, M9, the drivers and the hold follow their block tables. Each comparator node moves at a rate set by its net current, k(I/2)(tanh(gm1 e / I) - tanh(gm1 e_trip / I)), so a driver lets go gradually as the error falls back through its trip, and the rate and the node's dead travel come from the delay step. A first try with a plain lag on each driver ran a microsecond slow on the rise at both hot corners (31.8% at ss_hot), because the pull-up then let go too early. The offset sigma is the Pelgrom sum over the pair and the load mirror, and the noise is the .noise density integrated from 1 Hz to 1 MHz.
+
+The bench runs the settle bench's own deck on the transistors, then the model on the same stimulus and on 256 gray levels from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) at a 10.225 us line time. In the sign-off run of the results table the model's rise is within 1.22% of the transistors' at every corner (worst ff_cold, 2.386 us against 2.415 us), the fall within 2.72% (ss_hot), and the worst gray-level error with the static offset taken out is 0.042 mV (ff_hot). The model's offset sigma is 0.58 mV at tt, below the 0.68 mV of the 40-sample offset bench, because it counts the pair and the load mirror only. At ss_hot the model's far end overshoots by 2.35 mV after the rise, against 1.93 mV on the transistors, close to the 2.6 mV band. An overshoot past the band would move the model's rise to about 4.2 us, so that corner has the least margin on model_agreement. One model run takes about 25 s, and the whole bench about 70 s a corner.
+
 ## Running it
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, KLayout, Python 3 with NumPy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and judges each figure against the locked limits in `signoff/column_buffer_low.limits.toml`, and for the drawn core it also runs DRC, LVS and the extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -92,6 +102,7 @@ make layout     # the drawn core, build/buffer_core.gds
 make check      # project tests, the layout rules, then both signoff configurations whole
 make crossings  # nine crossings, writes doc/crossings.md (outside CI)
 make trips      # trip voltages over 40 samples at tt and ff_hot, writes doc/trips.md (outside CI)
+make plots      # the datasheet's plots in doc/plots, from runs of their own (outside CI, about 4 minutes)
 ```
 
 `make check` is the test command that CI runs. The two sign-off runs take about 4 minutes on 8 cores, most of it the function bench on the extracted core.
@@ -109,6 +120,7 @@ Every bench is a plain ngspice deck in `benches/` and includes `benches/channel.
 | stability | loop broken at inn by a series source, ladder and 100 pF, input at 0.2, 0.85 and 1.5 V | ladder_deg, lumped_deg, ladder_crossover_khz (from `benches/phase_margin.py`) |
 | function | supply ramp from 0 V with no operating point, then 16 lines at 97.8 kHz with steps from 20 mV to full scale both ways | line_error_mv, opposite_charge_pc, opposite_charge_pct (from `benches/line_error.py`) |
 | noise | .noise at 0.85 V, far end, 1 Hz to 1 MHz | output_uvrms, rz_kohm, rppd_noise_ratio |
+| model | command bench `benches/model_bench.py`: block sweeps of the core, the settle deck, then the model | rise_error_pct, fall_error_pct, gray_error_mv, and the model's and transistors' rise and fall, offset_sigma_mv, noise_uvrms, dead_band_mv |
 | trips | open loop, out held at 0.85 V, stage1 held at rest, inp swept 60 mV either side of inn | up_trip_mv, down_trip_mv, dead_band_mv (`make trips` only) |
 
 The settle bench reads stage1's peak from the charge comparator's trip (10 uA in the pull-up) to 5 us after the rise, the charge through vss_sink above M10's rest current over those 5 us, and the charge from vdd (which carries vdd_aux) above the rest current over the column's 680 pF times the step. The function bench's opposite charge is the largest charge through the driver that should stay off on any line, over that line's 680 pF times its step. The stability bench takes the margin at every unity-gain crossing of each loop and reports the worst. The output noise includes the DAC source's 20 kohm, and the noise bench checks that the kit's rppd gives the thermal noise of an ideal resistor of the same value (rppd_noise_ratio = 1). `benches/line_error.py` and `benches/phase_margin.py` are the measurements made outside ngspice, and `tests/` tests them on synthetic cases with known answers. The configuration sets rshunt to 1e12 ohm, because the hold's tail node has no DC path at rest and the DC sweeps would otherwise not converge at ss_cold.
@@ -118,8 +130,9 @@ The settle bench reads stage1's peak from the charge comparator's trip (10 uA in
 | fault | slip | caught by |
 |---|---|---|
 | `tests/faults/pull_up_gate_off.patch` | the pull-up's gate tied to vdd_aux, in the schematic and in the layout script | function_typical, 1021 mV at tt (faults check of `signoff run signoff/column_buffer_low.toml`) |
+| `tests/faults/cc_ten_times.patch` | Cc entered as 40 cap_cmim squares (m=10 on each unit, and a 20-row array in the layout script), about 50 pF | gray_level_error, 22.1 mV at tt (faults check of `signoff run signoff/column_buffer_low.toml`) |
 | `tests/faults/pair_finger_crossed.patch` | one drain of Minp wired to the mirror track in the layout script | LVS (faults check of `signoff run signoff/buffer_core.toml`) |
 
 ## Documents
 
-`doc/design_review.rst` keeps the findings of the design review with the test or run that covers each. `doc/crossings.md` and `doc/trips.md` are the generated tables of the two sweeps outside CI. `doc/failures/` holds a short note for each design failure met on the way, with its cause and fix.
+`doc/datasheet.md` presents the channel as a user meets it, with its pins, operating conditions, results and plots. `doc/design_review.rst` keeps the findings of the design review with the test or run that covers each. `doc/crossings.md` and `doc/trips.md` are the generated tables of the two sweeps outside CI. `doc/failures/` holds a short note for each design failure met on the way, with its cause and fix.
