@@ -90,7 +90,7 @@ The nine crossings of `make crossings` and the 40-sample trip sweeps of `make tr
 
 The model's states are stage1, miller, out, the ten nodes of the column and the two comparator nodes. The first stage drives -I tanh(gm1 e / I) into C1 at stage1, Rz joins stage1 to miller and Cc joins miller to out, and M10, M9, the drivers and the hold follow their block tables. Each comparator node moves at a rate set by its net current, k(I/2)(tanh(gm1 e / I) - tanh(gm1 e_trip / I)), so a driver lets go gradually as the error falls back through its trip, and the rate and the node's dead travel come from the delay step. A first try with a plain lag on each driver ran a microsecond slow on the rise at both hot corners (31.8% at ss_hot), because the pull-up then let go too early. The offset sigma is the Pelgrom sum over the pair and the load mirror, and the noise is the .noise density integrated from 1 Hz to 1 MHz.
 
-The bench runs the settle bench's own deck on the transistors, then the model on the same stimulus and on 256 gray levels from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) at a 10.225 us line time. In the sign-off run of the results table the model's rise is within 1.22% of the transistors' at every corner (worst ff_cold, 2.386 us against 2.415 us), the fall within 2.72% (ss_hot), and the worst gray-level error with the static offset taken out is 0.042 mV (ff_hot). The model's offset sigma is 0.58 mV at tt, below the 0.68 mV of the 40-sample offset bench, because it counts the pair and the load mirror only. At ss_hot the model's far end overshoots by 2.35 mV after the rise, against 1.93 mV on the transistors, close to the 2.6 mV band. An overshoot past the band would move the model's rise to about 4.2 us, so that corner has the least margin on model_agreement. One model run takes about 25 s, and the whole bench about 70 s a corner.
+The bench runs the settle bench's own deck on the transistors, then the model on the same stimulus and on 256 gray levels from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) at a 10.225 us line time. In the sign-off run of the results table the model's rise is within 1.22% of the transistors' at every corner (worst ff_cold, 2.386 us against 2.415 us), the fall within 2.72% (ss_hot), and the worst gray-level error with the static offset taken out is 0.042 mV (ff_hot). The model's offset sigma is 0.58 mV at tt, below the 0.68 mV of the 40-sample offset bench, because it counts the pair and the load mirror only. At ss_hot the model's far end overshoots by 2.35 mV after the rise (its settle record in the same run), against 1.93 mV on the transistors (the ss_hot waveform of `make plots`, extracted), close to the 2.6 mV band. An overshoot past the band would move the model's rise to about 4.2 us, so that corner has the least margin on model_agreement. One model run takes about 25 s, and the whole bench took 69 to 83 s a corner in the sign-off run, with the other benches running beside it.
 
 ## Running it
 
@@ -105,7 +105,7 @@ make trips      # trip voltages over 40 samples at tt and ff_hot, writes doc/tri
 make plots      # the datasheet's plots in doc/plots, from runs of their own (outside CI, about 4 minutes)
 ```
 
-`make check` is the test command that CI runs. The two sign-off runs take about 4 minutes on 8 cores, most of it the function bench on the extracted core.
+`make check` is the test command that CI runs. The whole CI run took 7 minutes on 8 cores (from a clean clone with an empty HOME), most of it the function and model benches on the extracted core and the two fault runs.
 
 ## Benches
 
