@@ -21,7 +21,7 @@ DECKS = BENCHES / "model"
 CHANNEL = BENCHES / "channel.spice"
 SETTLE = BENCHES / "settle.sp"
 
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 
 OPEN_LOOP_FILES = (
@@ -494,10 +494,25 @@ def mismatch_coefficients(library_text):
 
 # Running ngspice
 
+def osdi_models(kit_spiceinit_text):
+    """File names of the compiled models that the kit's own .spiceinit loads."""
+    names = re.findall(r"^\s*osdi\s+'?[^'\s]*/([^/'\s]+\.osdi)'?\s*$", kit_spiceinit_text, re.MULTILINE)
+    if not names:
+        raise BenchError("the kit's .spiceinit loads no osdi model")
+    return names
+
+
+# signoff gives a command no .spiceinit, so the compiled models that the kit's own file loads
+# are loaded from a copy in the run folder, with paths on this machine's kit.
 def write_spiceinit(folder, pdk_root):
+    kit_file = Path(pdk_root) / KIT_SPICEINIT
+    try:
+        names = osdi_models(kit_file.read_text(encoding="ascii"))
+    except OSError as error:
+        raise BenchError(f"cannot read {kit_file}: {error.strerror}")
     osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
+    for name in names:
         path = osdi / name
         if not path.is_file():
             raise BenchError(f"the kit has no {path}")

@@ -402,6 +402,24 @@ def test_mismatch_library_without_a_coefficient_fails():
         model_bench.mismatch_coefficients(text)
 
 
+# Compiled models named by the kit's .spiceinit
+
+KIT_SPICEINIT = """* comment line
+*osdi  '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/commented.osdi'
+osdi  '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/first.osdi'
+osdi /somewhere/else/second.osdi
+"""
+
+
+def test_osdi_models_from_the_kit_file():
+    assert model_bench.osdi_models(KIT_SPICEINIT) == ["first.osdi", "second.osdi"]
+
+
+def test_kit_file_without_osdi_fails():
+    with pytest.raises(BenchError, match="no osdi"):
+        model_bench.osdi_models("* osdi lines all commented\n*osdi 'a/b.osdi'\n")
+
+
 # ngspice logs and decks
 
 def test_settle_figures_from_log():
