@@ -1,7 +1,9 @@
 # azul-column build, simulation and checks
 
 CELLS := bias_mirror input_pair second_stage charge_comparator discharge_comparator
+CELLS_HIGH := $(CELLS:%=%_high)
 NETLISTS := $(CELLS:%=build/%.spice)
+NETLISTS_HIGH := $(CELLS_HIGH:%=build/%.spice)
 CONFIG := signoff/column_buffer_low.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -10,7 +12,7 @@ PYTHON ?= python3
 
 all: netlist
 
-netlist: $(NETLISTS) build/buffer_core.spice
+netlist: $(NETLISTS) build/buffer_core.spice $(NETLISTS_HIGH) build/buffer_core_high.spice
 
 # xschem wants its user folder, and concurrent runs need the memory undo
 build/%.spice: xschem/%.sch
@@ -23,17 +25,31 @@ build/%.spice: xschem/%.sch
 build/buffer_core.spice: spice/buffer_core.spice $(NETLISTS)
 	cat $^ > $@
 
-# settle bench at the typical corner
-sim: netlist
-	signoff sim $(CONFIG) settle --corner tt
+# buffer_core_high with its five leaves, the upper channel's schematic
+build/buffer_core_high.spice: spice/buffer_core_high.spice $(NETLISTS_HIGH)
+	cat $^ > $@
+
+# settle bench at the typical corner, lower channel on its drawn core, upper on the schematic
+CHANNEL ?= low
+
+.PHONY: sim-low sim-high
+
+sim: sim-$(CHANNEL)
+
+sim-low: build/buffer_core.spice layout
+	signoff sim signoff/column_buffer_low.toml settle --corner tt
+
+sim-high: build/buffer_core_high.spice
+	signoff sim signoff/column_buffer_high.toml settle --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the channel's rows on the extracted core, then the drawn core's own checks
+# the lower channel on its extracted core, the drawn core's own checks, then the upper channel's schematic
 signoff: netlist layout
 	signoff run $(CONFIG)
 	signoff run signoff/buffer_core.toml
+	signoff run signoff/column_buffer_high.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -44,22 +60,21 @@ check: test pending rules signoff
 clean:
 	rm -rf build
 
-# Sweeps outside CI, each with its own configuration written from $(CONFIG)
+# Sweeps outside CI, with configurations written from each channel's sign-off configuration
 SWEEPS := build/signoff_sweeps
-SWEEP_JOBS ?= 3
+SWEEP_JOBS ?= 2
 
 .PHONY: crossings trips rules
 
-# FAIL (exit 1) is an outcome the table shows, so only an error stops the target
-crossings: netlist
-	$(PYTHON) sweeps/configure.py crossings
-	signoff run sweeps/crossings.toml -j $(SWEEP_JOBS) --out $(SWEEPS)/crossings || [ $$? -eq 1 ]
-	$(PYTHON) sweeps/tables.py crossings --run $(SWEEPS)/crossings --output doc/crossings.md
-
-trips: netlist
-	$(PYTHON) sweeps/configure.py trips
-	signoff run sweeps/trips.toml -j $(SWEEP_JOBS) --out $(SWEEPS)/trips || [ $$? -eq 1 ]
-	$(PYTHON) sweeps/tables.py trips --run $(SWEEPS)/trips --output doc/trips.md
+# One run for each channel, the lower on its drawn core. FAIL (exit 1) is an outcome
+# the table shows, so only an error stops the target.
+crossings trips: netlist layout
+	$(PYTHON) sweeps/configure.py $@
+	signoff run sweeps/$@_low.toml -j $(SWEEP_JOBS) --out $(SWEEPS)/$@_low || [ $$? -eq 1 ]
+	signoff run sweeps/$@_high.toml -j $(SWEEP_JOBS) --out $(SWEEPS)/$@_high || [ $$? -eq 1 ]
+	$(PYTHON) sweeps/tables.py $@ --output doc/$@.md \
+	  --channel low $(SWEEPS)/$@_low sweeps/$@_low.toml \
+	  --channel high $(SWEEPS)/$@_high sweeps/$@_high.toml
 
 # Datasheet plots outside CI, from a configuration of their own. Only the PNGs in doc/plots are committed.
 .PHONY: plots

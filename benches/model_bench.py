@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # Model bench: block simulations of the core, the model's parameter file, the settle bench on
-# transistors, then the model against it.
+# transistors, then the model against it. --polarity high runs it on the upper channel.
 
+import argparse
 import json
 import math
 import os
@@ -9,6 +10,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,10 +18,6 @@ import numpy as np
 from wrdata import BenchError, read_rows
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-DECKS = BENCHES / "model"
-CHANNEL = BENCHES / "channel.spice"
-SETTLE = BENCHES / "settle.sp"
 
 KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
@@ -43,6 +41,11 @@ LEAKAGE = 1e-9
 
 TRIP_CURRENT = 1e-6
 
+# An integrating comparator node takes its driver from 1 uA to half its current within a few mV
+# of error, since only the node's own gain grades it. A diode on the node grades it over tens
+# of mV (about 50 mV on the upper discharge comparator), so a wider span marks it proportional.
+PROPORTIONAL_SPAN = 10e-3
+
 # Share of a driver's final current that marks its start after an input step
 START_SHARE = 0.1
 
@@ -54,6 +57,56 @@ SAME_POINT = 1e-7
 
 # Log lines that void a run, since ngspice exits 0 after most of them.
 LOG_FAULT = re.compile(r"^\s*Error\b|\bfailed!|\baborted\b|[Tt]imestep too small")
+
+
+# Channels
+
+@dataclass(frozen=True)
+class Frame:
+    """A channel's decks, and the columns that its block decks write for each quantity of the model."""
+
+    polarity: str
+    benches: str
+    core: str
+    out: str
+    dac: str
+    miller: str
+    mirror: str
+    pull_up: str
+    pull_down: str
+    sink: str
+    pair: str
+    load: str
+
+    @property
+    def decks(self):
+        return ROOT / self.benches / "model"
+
+    @property
+    def fixture(self):
+        return f"{self.benches}/channel.spice"
+
+    @property
+    def settle(self):
+        return ROOT / self.benches / "settle.sp"
+
+    @property
+    def wrapper(self):
+        return f"spice/{self.core}.spice"
+
+
+LOW = Frame("low", "benches", "buffer_core", out="v(out)", dac="v(dac)", miller="v(xcore.miller)",
+            mirror="v(xcore.mirror)", pull_up="vpull_up#branch", pull_down="vpull_down#branch",
+            sink="vsink#branch", pair="sg13_hv_pmos", load="sg13_hv_nmos")
+
+# The upper channel's decks write the lower channel's quantities: voltages as vdd less the node's,
+# currents the other way, so that its pull-down, the driver of its slow edge, stands where the
+# lower channel's pull-up does, and M10p where M10 does.
+HIGH = Frame("high", "benches/high", "buffer_core_high", out="v(vdd,out)", dac="v(vdd,dac)",
+             miller="v(vdd,xcore.miller)", mirror="v(vdd,xcore.mirror)", pull_up="vpull_down#branch",
+             pull_down="vpull_up#branch", sink="vsource#branch", pair="sg13_hv_nmos", load="sg13_hv_pmos")
+
+FRAMES = {frame.polarity: frame for frame in (LOW, HIGH)}
 
 
 # Reading ngspice's wrdata tables
@@ -224,18 +277,18 @@ def first_stage(folder):
     }, at_balance
 
 
-def drivers(folder):
-    names = ["v-sweep", "v(out)", "vpull_up#branch", "vpull_down#branch"]
+def drivers(folder, frame=LOW):
+    names = ["v-sweep", frame.out, frame.pull_up, frame.pull_down]
     parts = {}
     for part in ("coarse", "up", "down"):
         path = folder / f"model_drivers_{part}.txt"
         table = read_table(path, names)
-        outs, axis, size = blocks(table["v-sweep"], table["v(out)"], path.name)
+        outs, axis, size = blocks(table["v-sweep"], table[frame.out], path.name)
         parts[part] = {
             "outs": outs,
             "axis": axis,
-            "up": reshape(table["vpull_up#branch"], len(outs), size),
-            "down": reshape(table["vpull_down#branch"], len(outs), size),
+            "up": reshape(table[frame.pull_up], len(outs), size),
+            "down": reshape(table[frame.pull_down], len(outs), size),
         }
     outs = parts["coarse"]["outs"]
     for part in ("up", "down"):
@@ -257,6 +310,8 @@ def drivers(folder):
     if not down_trip < 0 < up_trip:
         raise BenchError(f"drivers: trips on the wrong sides ({up_trip * 1e3:.2f} and {down_trip * 1e3:.2f} mV)")
     return {
+        "up_node": node_kind(error, pull_up[rest], up_trip, "pull-up"),
+        "down_node": node_kind(error, pull_down[rest], down_trip, "pull-down"),
         "out": outs.tolist(),
         "error": error.tolist(),
         "pull_up": [row.tolist() for row in pull_up],
@@ -266,15 +321,26 @@ def drivers(folder):
     }
 
 
-def delays(folder):
+def node_kind(error, current, trip, what):
+    """Integrating or proportional, from the error span between the trip and half the driver's end current."""
+    error = np.asarray(error, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if trip > 0:
+        half = crossing(error, current / current[-1], 0.5, f"{what} half current")
+    else:
+        half = -crossing(-error[::-1], current[::-1] / current[0], 0.5, f"{what} half current")
+    return "proportional" if abs(half - trip) > PROPORTIONAL_SPAN else "integrating"
+
+
+def delays(folder, frame=LOW):
     found = {}
-    for side, column in (("up", "vpull_up#branch"), ("down", "vpull_down#branch")):
+    for side, column in (("up", frame.pull_up), ("down", frame.pull_down)):
         path = folder / f"model_step_{side}.txt"
-        table = read_table(path, ["time", "v(dac)", "v(out)", column])
+        table = read_table(path, ["time", frame.dac, frame.out, column])
         instants = increasing(table["time"], f"{path.name}: time")
-        if np.ptp(table["v(out)"]) > 1e-6:
+        if np.ptp(table[frame.out]) > 1e-6:
             raise BenchError(f"{path.name}: out is not held")
-        drive = table["v(dac)"] - table["v(out)"]
+        drive = table[frame.dac] - table[frame.out]
         if (side == "up") != (drive[-1] > drive[0]):
             raise BenchError(f"{path.name}: the input steps the wrong way")
         found[f"{side}_delay"] = step_delay(instants, drive, table[column], path.name)
@@ -284,17 +350,17 @@ def delays(folder):
     return found
 
 
-def output_stage(folder):
-    names = ["v-sweep", "v(out)", "vsink#branch", "i(vout)", "vpull_up#branch", "vpull_down#branch"]
+def output_stage(folder, frame=LOW):
+    names = {"sink": frame.sink, "out": "i(vout)", "pull_up": frame.pull_up, "pull_down": frame.pull_down}
     groups = []
     for group in ("low", "high"):
         parts = {}
         for part in ("coarse", "fine"):
             path = folder / f"model_output_{part}_{group}.txt"
-            table = read_table(path, names)
-            outs, axis, size = blocks(table["v-sweep"], table["v(out)"], path.name)
+            table = read_table(path, ["v-sweep", frame.out, *names.values()])
+            outs, axis, size = blocks(table["v-sweep"], table[frame.out], path.name)
             parts[part] = {"outs": outs, "axis": axis,
-                           **{name: reshape(table[name], len(outs), size) for name in names[2:]}}
+                           **{role: reshape(table[name], len(outs), size) for role, name in names.items()}}
         if len(parts["fine"]["outs"]) != len(parts["coarse"]["outs"]) or \
                 np.max(np.abs(parts["fine"]["outs"] - parts["coarse"]["outs"])) > 1e-6:
             raise BenchError(f"model_output_fine_{group}.txt: out levels differ from the coarse sweep")
@@ -308,14 +374,14 @@ def output_stage(folder):
             raise BenchError("output stage: the two out groups have other stage1 axes")
         stage1 = axis
         for k, out in enumerate(parts["coarse"]["outs"]):
-            sink = magnitude(pick(order, parts["coarse"]["vsink#branch"][k], [parts["fine"]["vsink#branch"][k]]),
+            sink = magnitude(pick(order, parts["coarse"]["sink"][k], [parts["fine"]["sink"][k]]),
                              f"M10 at out = {out:.2f} V")
             outs.append(out)
             m10.append(sink)
 
             # M9 from out's balance where M10 is off, the drivers' leakage taken out
-            source = (parts["coarse"]["i(vout)"][k] + parts["coarse"]["vsink#branch"][k]
-                      + parts["coarse"]["vpull_down#branch"][k] - parts["coarse"]["vpull_up#branch"][k])
+            source = (parts["coarse"]["out"][k] + parts["coarse"]["sink"][k]
+                      + parts["coarse"]["pull_down"][k] - parts["coarse"]["pull_up"][k])
             m9.append(float(source[0]))
     outs = increasing(outs, "output stage: out")
     stage1 = increasing(stage1, "output stage: stage1")
@@ -325,13 +391,13 @@ def output_stage(folder):
             "m10": [row.tolist() for row in m10], "m9": m9}
 
 
-def hold(folder, miller_rest):
-    names = ["v-sweep", "v(dac)", "v(out)", "i(vmiller)"]
+def hold(folder, miller_rest, frame=LOW):
+    names = ["v-sweep", frame.dac, frame.out, "i(vmiller)"]
     parts = []
     for part in ("coarse", "up"):
         path = folder / f"model_hold_{part}.txt"
         table = read_table(path, names)
-        errors, miller, size = blocks(table["v-sweep"], table["v(dac)"] - table["v(out)"], path.name)
+        errors, miller, size = blocks(table["v-sweep"], table[frame.dac] - table[frame.out], path.name)
         parts.append({"errors": increasing(errors, f"{path.name}: error"), "miller": miller,
                       "current": reshape(table["i(vmiller)"], len(errors), size)})
     coarse, fine = parts
@@ -343,7 +409,7 @@ def hold(folder, miller_rest):
             "current": [row.tolist() for row in rows], "miller_rest": miller_rest}
 
 
-def passives(folder):
+def passives(folder, frame=LOW):
     def driven(name, columns):
         table = read_table(folder / f"model_ac_{name}.txt", ["frequency"] + columns)
         if len(table["frequency"]) != 1:
@@ -368,9 +434,9 @@ def passives(folder):
     omega_out, driven_out = driven("out", currents)
     out_admittance = -driven_out["i(vout)"]
 
-    omega_mirror, driven_mirror = driven("mirror", ["i(vstage1)", "i(vmiller)", "v(xcore.mirror)"])
+    omega_mirror, driven_mirror = driven("mirror", ["i(vstage1)", "i(vmiller)", frame.mirror])
     load_current_change = driven_mirror["i(vstage1)"] - driven_mirror["i(vmiller)"]
-    gm_load = -(load_current_change / driven_mirror["v(xcore.mirror)"]).real
+    gm_load = -(load_current_change / driven_mirror[frame.mirror]).real
 
     found = {
         "cc": cc,
@@ -388,17 +454,17 @@ def passives(folder):
     return found, conductance, gm_load
 
 
-def offset(folder):
-    table = read_table(folder / "model_offset.txt", ["v-sweep", "v(out)"])
+def offset(folder, frame=LOW):
+    table = read_table(folder / "model_offset.txt", ["v-sweep", frame.out])
     level = increasing(np.round(table["v-sweep"], 6), "model_offset.txt: level")
-    return {"level": level.tolist(), "systematic": (table["v(out)"] - level).tolist()}
+    return {"level": level.tolist(), "systematic": (table[frame.out] - level).tolist()}
 
 
-def miller_at_rest(folder):
-    table = read_table(folder / "model_rest_closed.txt", ["v(xcore.miller)"])
-    if len(table["v(xcore.miller)"]) != 1:
+def miller_at_rest(folder, frame=LOW):
+    table = read_table(folder / "model_rest_closed.txt", [frame.miller])
+    if len(table[frame.miller]) != 1:
         raise BenchError("model_rest_closed.txt: expected one operating point")
-    return float(table["v(xcore.miller)"][0])
+    return float(table[frame.miller][0])
 
 
 def noise(folder):
@@ -463,14 +529,14 @@ def gate_area(mos, model, keep):
     return area
 
 
-def areas(netlist_text):
+def areas(netlist_text, frame=LOW):
     mos = devices(netlist_text)
-    pair = gate_area(mos, "sg13_hv_pmos", lambda drain, gate, source: gate == "inp")
-    load = gate_area(mos, "sg13_hv_nmos", lambda drain, gate, source: gate == "mirror" and "mirror" in (drain, source))
+    pair = gate_area(mos, frame.pair, lambda drain, gate, source: gate == "inp")
+    load = gate_area(mos, frame.load, lambda drain, gate, source: gate == "mirror" and "mirror" in (drain, source))
     if pair <= 0:
-        raise BenchError("netlist: no PMOS with its gate on inp")
+        raise BenchError(f"netlist: no {frame.pair} with its gate on inp")
     if load <= 0:
-        raise BenchError("netlist: no NMOS diode on mirror")
+        raise BenchError(f"netlist: no {frame.load} diode on mirror")
     return pair, load
 
 
@@ -520,22 +586,30 @@ def write_spiceinit(folder, pdk_root):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n", encoding="ascii")
 
 
-def expand_template(text, header, netlist):
-    needed = (".include $SIGNOFF_HEADER\n", ".include $SIGNOFF_NETLIST\n", ".include benches/channel.spice\n")
+def core_includes(header, netlist, netlist_text, frame=LOW):
+    """The lines that bring in the models and the core. A netlist of the leaves alone gets the core's wiring."""
+    lines = f".include {header}\n.include {netlist}\n"
+    if not re.search(rf"^\s*\.subckt\s+{frame.core}\s", netlist_text, re.MULTILINE | re.IGNORECASE):
+        lines += f".include {ROOT / frame.wrapper}\n"
+    return lines
+
+
+def expand_template(text, header, netlist, netlist_text="", frame=LOW):
+    needed = (".include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n", f".include {frame.fixture}\n")
     for line in needed:
         if line not in text:
-            raise BenchError(f"deck lacks the line {line.strip()}")
-    text = text.replace(needed[0], f".include {header}\n").replace(needed[1], f".include {netlist}\n")
-    return text.replace(needed[2], f".include {CHANNEL}\n")
+            raise BenchError(f"deck lacks the lines {line.strip()}")
+    text = text.replace(needed[0], core_includes(header, netlist, netlist_text, frame))
+    return text.replace(needed[1], f".include {ROOT / frame.fixture}\n")
 
 
-def settle_deck(text, header, netlist):
-    needed = (".include spice/buffer_core.spice\n", ".include benches/channel.spice\n")
+def settle_deck(text, header, netlist, netlist_text="", frame=LOW):
+    needed = (f".include {frame.wrapper}\n", f".include {frame.fixture}\n")
     for line in needed:
         if line not in text:
             raise BenchError(f"settle deck lacks the line {line.strip()}")
-    text = text.replace(needed[0], f".include {header}\n.include {netlist}\n")
-    return text.replace(needed[1], f".include {CHANNEL}\n")
+    text = text.replace(needed[0], core_includes(header, netlist, netlist_text, frame))
+    return text.replace(needed[1], f".include {ROOT / frame.fixture}\n")
 
 
 def check_log(text, name):
@@ -597,25 +671,26 @@ def environment():
     return found
 
 
-def parameters_from_blocks(folder, settings, netlist_text, library_text):
+def parameters_from_blocks(folder, settings, netlist_text, library_text, frame=LOW):
     stage, at_balance = first_stage(folder)
-    found_passives, conductance, gm_load = passives(folder)
+    found_passives, conductance, gm_load = passives(folder, frame)
     stage["conductance"] = conductance
-    driver_tables = drivers(folder)
-    driver_tables.update(delays(folder))
-    pair_area, load_area = areas(netlist_text)
+    driver_tables = drivers(folder, frame)
+    driver_tables.update(delays(folder, frame))
+    pair_area, load_area = areas(netlist_text, frame)
     matching = {"pair_area": pair_area, "load_area": load_area, **mismatch_coefficients(library_text),
                 "gm_load": gm_load, "load_current": (stage["tail"] - at_balance) / 2}
     return {
+        "polarity": frame.polarity,
         "corner": settings["SIGNOFF_CORNER"],
         "vdd": float(settings["SIGNOFF_VDD"]),
         "temp": float(settings["SIGNOFF_TEMP"]),
         "first_stage": stage,
         "drivers": driver_tables,
-        "output_stage": output_stage(folder),
-        "hold": hold(folder, miller_at_rest(folder)),
+        "output_stage": output_stage(folder, frame),
+        "hold": hold(folder, miller_at_rest(folder, frame), frame),
         "passives": found_passives,
-        "offset": offset(folder),
+        "offset": offset(folder, frame),
         "matching": matching,
         "noise": noise(folder),
     }
@@ -625,22 +700,29 @@ def error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench of one channel, run by signoff at each corner.")
+    parser.add_argument("--polarity", choices=sorted(FRAMES), default="low",
+                        help="low: column_buffer_low (the default), high: column_buffer_high")
+    frame = FRAMES[parser.parse_args(argv).polarity]
+
     step = "environment"
     started = time.monotonic()
     try:
         settings = environment()
         folder = Path(settings["SIGNOFF_DIR"])
         header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+        netlist_text = Path(netlist).read_text(encoding="ascii")
         write_spiceinit(folder, settings["PDK_ROOT"])
 
         step = "open-loop blocks"
-        text = (DECKS / "open_loop.sp").read_text(encoding="ascii")
-        simulate(folder, "model_open_loop", expand_template(text, header, netlist), OPEN_LOOP_FILES)
+        text = (frame.decks / "open_loop.sp").read_text(encoding="ascii")
+        simulate(folder, "model_open_loop", expand_template(text, header, netlist, netlist_text, frame), OPEN_LOOP_FILES)
 
         step = "closed-loop blocks"
-        text = (DECKS / "closed_loop.sp").read_text(encoding="ascii")
-        simulate(folder, "model_closed_loop", expand_template(text, header, netlist), CLOSED_LOOP_FILES)
+        text = (frame.decks / "closed_loop.sp").read_text(encoding="ascii")
+        simulate(folder, "model_closed_loop", expand_template(text, header, netlist, netlist_text, frame),
+                 CLOSED_LOOP_FILES)
 
         step = "parameter file"
         library = Path(settings["PDK_ROOT"]) / MISMATCH_LIB
@@ -648,13 +730,13 @@ def main():
             library_text = library.read_text(encoding="ascii")
         except OSError as error:
             raise BenchError(f"cannot read {library}: {error.strerror}")
-        parameters = parameters_from_blocks(folder, settings, Path(netlist).read_text(encoding="ascii"), library_text)
+        parameters = parameters_from_blocks(folder, settings, netlist_text, library_text, frame)
         parameters_path = folder / "parameters.json"
         parameters_path.write_text(json.dumps(parameters, indent=1) + "\n", encoding="ascii")
         print(f"model: blocks done in {time.monotonic() - started:.1f} s", file=sys.stderr)
 
         step = "settle bench on transistors"
-        text = settle_deck(SETTLE.read_text(encoding="ascii"), header, netlist)
+        text = settle_deck(frame.settle.read_text(encoding="ascii"), header, netlist, netlist_text, frame)
         log = simulate(folder, "model_settle", text, ())
         transistors = echoed(log, ("rise_us", "fall_us"), "settle")
         for name, value in transistors.items():

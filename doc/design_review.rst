@@ -5,8 +5,11 @@ The plan was reviewed before any design work by reviewers who had only the
 specification, the plan, the locked limits, the source papers and the PDK
 model files. They worked by hand calculation and ran no simulation. The table
 keeps each finding with its failing case, the fix, and the test or run that
-covers it. "CI" means the bench runs in every ``signoff run`` at the corners
-named, on the extracted core. Runs that belong to later work are marked
+covers it. The last eight rows come from two later reviews, one of the plan
+for the upper-half channel and standby mode, and one of the signed-off lower
+channel. "CI" means the bench runs in every ``signoff run`` at the corners
+named, on the extracted core for the lower channel and on the schematic for
+the upper channel. Runs that belong to later work are marked
 *not yet run*.
 
 .. list-table::
@@ -162,6 +165,89 @@ named, on the extracted core. Runs that belong to later work are marked
      - minor
      - One fixture, benches/channel.spice, included by every deck.
      - none, a matter of structure
+   * - A literal mirror leaves the NMOS pair without headroom at the top of
+       the upper range
+     - Input at vdd - 0.2 V. A 160u/1u NMOS pair under a 6u/10u PMOS load
+       leaves the inn device at -0.13 V of Vds at tt and -0.24 V at ss_hot
+       (operating point, kit models).
+     - blocker
+     - The upper channel is sized from its own equations: a 15u/4u PMOS load
+       (Vsg near 0.92 V) under an 80u/4u NMOS pair, with the comparator
+       copies keeping k.
+     - upper offset bench in CI at the five corners, row inn_headroom (at
+       least 0.15 V); schematic, at least 0.27 V (ss_cold); the fs crossings
+       in ``make crossings``
+   * - Clamping stage1 on standby entry moves the held column through Cc
+     - Output at 0.85 V, then standby: Cc's 3.0 pC comes from the column and
+       moves the far end by 4.4 mV at tt.
+     - major
+     - Stage1 is cut from Rz before it is clamped, or the output device is
+       turned off in its source path.
+     - *not yet run*: standby mode is not built
+   * - An opened reference pin against the bench's ideal sink breaks the
+       standby current
+     - The ideal sink drives the opened pin toward -10 V, and about 0.33 uA
+       flows against a budget of 10 nA.
+     - major
+     - The standby benches take the reference from a kit mirror with real
+       compliance, and the datasheet states iref's range.
+     - *not yet run*: standby mode is not built
+   * - On the upper channel the agreement row checks the easy edge
+     - The locked agreement row compares the rise, which M10p drives in the
+       upper channel, while the hold, the narrow dead band and the comparator
+       node act on the fall.
+     - major
+     - Both configurations hold model.fall_error_pct at 15% at every corner
+       (row model_fall_agreement). The model takes the channel's polarity
+       and is built from block simulations of each channel's own core.
+     - model bench in CI at the five corners on both channels; the fall
+       within 2.72% (lower, extracted) and 12.4% (upper, schematic); the
+       upper rise misses model_agreement at ff_hot (listed in
+       signoff/pending)
+   * - A type swap at the same W/L makes the upper hold's enable about 2.5
+       times stronger
+     - A mirrored 1.5u/0.45u NMOS enable would carry about 1.27 times the
+       current of the enable that broke the lower supply-charge budget.
+     - minor
+     - The upper enable is sized from its own current: 14u/1u in series with
+       a 60u/1u limit on nbias, so the hold's tail is bounded at the fast
+       corners.
+     - upper settle bench in CI at the five corners, rows supply_fall_charge
+       and stage1_fall_peak; schematic, at most 1.03 (ff_cold) and 5.8 mV
+       (ss_hot); the ff crossings with wcs passives in ``make crossings``
+   * - The README's first command fails on a fresh clone
+     - ``make sim`` on a new clone stopped with "there is no file
+       build/buffer_core.gds".
+     - major
+     - ``make sim`` builds what its configuration needs, the layout for the
+       lower channel and the netlists for the upper (``CHANNEL=high``).
+     - ``make sim`` on a fresh clone with an empty HOME (exit 0, rise
+       2.68 us at tt, extracted)
+   * - The Miller hold is a feedback amplifier whose stability is shown
+       nowhere
+     - The hold is a follower that drives miller, loaded by Cc and Rz, and is
+       enabled on every full-scale edge, but no bench breaks or steps its
+       loop.
+     - major
+     - A hold bench wires the five leaves with miller split between the
+       hold's port and Rz, Cc, enables the hold from a source, and takes the
+       worst margin over three levels, two enables, a steered and a
+       balanced input and two loads (row hold_phase_margin, at least 45 deg).
+     - hold bench in CI at the five corners on both channels; schematic
+       leaves, at least 90.4 deg (lower, ff_cold) and 86.0 deg (upper,
+       ff_cold)
+   * - The auxiliary driver loop oscillates into a lumped load
+     - Into 680 pF lumped on a 100 kHz triangle the lower channel settles
+       into a relay oscillation of out - in between -46 and +41 mV near
+       2 MHz (extracted, tt).
+     - major
+     - The upper channel's pull-down gate carries a diode, so its driver is
+       proportional, not integrating. The lower channel's pull-up keeps its
+       integrating node until its core is mended together with its layout.
+     - ramp bench in CI at the five corners on both channels, row
+       ramp_tracking (at most 2.6 mV); upper met, at most 2.34 mV (ss_hot,
+       schematic); lower missed, 57 to 106 mV (worst ff_hot, extracted),
+       listed in signoff/pending
 
 The reviewers also worked these cases and found them sound: the comparators
 copy the right branch and trip the right driver, the DAC source into the

@@ -2,9 +2,13 @@
 
 The first stage is a tanh transconductor into C1 at stage1, Rz joins stage1 to miller and
 Cc joins miller to out. M10, M9, the drivers and the Miller hold are the block tables of
-the corner. Each driver is switched by its comparator's node, which slews at a rate set by
-the comparator's net current, and the hold, whose tail is a copy of the pull-up, follows
-the pull-up's share of its full current.
+the corner. Each driver is switched by its comparator's node. An integrating node slews at a rate set
+by the comparator's net current, and the hold, whose tail is a copy of the pull-up, follows
+the pull-up's share of its full current. A proportional node follows the error through a
+lag, and the hold then takes that lagged error.
+
+The upper channel runs in the lower channel's frame (see parameters), where its pull-down
+and its hold take the pull-up's place, so the same equations serve for either polarity.
 """
 
 import math
@@ -12,7 +16,7 @@ from bisect import bisect_right
 
 import numpy as np
 
-from .comparators import Comparator
+from . import comparators
 from .ladder import Ladder
 from .solver import SolverError, integrate
 from .tables import Curve, Surface
@@ -130,6 +134,7 @@ class Channel:
         drivers = parameters.drivers
         output_stage = parameters.output_stage
         passives = parameters.passives
+        self.polarity = parameters.polarity
 
         # first stage
         self.tail = first_stage["tail"]
@@ -143,12 +148,13 @@ class Channel:
         self.m9 = Curve(output_stage["out"], output_stage["m9"])
         self.pull_up_table = Surface(drivers["out"], drivers["error"], drivers["pull_up"])
         self.pull_down_table = Surface(drivers["out"], drivers["error"], drivers["pull_down"])
-        self.pull_up = Comparator(self.pull_up_table, drivers["up_trip"], drivers["up_start"],
-                                  drivers["up_delay"], self.tail, self.gm1, rising=True)
-        self.pull_down = Comparator(self.pull_down_table, drivers["down_trip"], drivers["down_start"],
-                                    drivers["down_delay"], self.tail, self.gm1, rising=False)
+        self.pull_up = comparators.build(drivers["up_node"], self.pull_up_table, drivers["up_trip"],
+                                         drivers["up_start"], drivers["up_delay"], self.tail, self.gm1, rising=True)
+        self.pull_down = comparators.build(drivers["down_node"], self.pull_down_table, drivers["down_trip"],
+                                           drivers["down_start"], drivers["down_delay"], self.tail, self.gm1,
+                                           rising=False)
         self.hold = Surface(parameters.hold["error"], parameters.hold["miller"], parameters.hold["current"])
-        self.up_share_error = self._share_to_error()
+        self.up_share_error = None if self.pull_up.proportional else self._share_to_error()
 
         # passives
         self.cc = passives["cc"]
@@ -165,7 +171,9 @@ class Channel:
         self.down = 4 + self.sections
         self._build(ladder)
         self.tolerance = np.full(self.size, VOLTS)
-        self.tolerance[[self.up, self.down]] = TRAVEL
+        for index, comparator in ((self.up, self.pull_up), (self.down, self.pull_down)):
+            if not comparator.proportional:
+                self.tolerance[index] = TRAVEL
         self.stimulus = None
 
     def _build(self, ladder):
@@ -238,13 +246,17 @@ class Channel:
             jacobian[OUT, index] += sign * current_x
             jacobian[OUT, OUT] += sign * current_out
 
-        # Miller hold, at the error that the pull-up's share of its full current stands for
-        share, share_x = self.pull_up.share(y[self.up])
-        signalled, signalled_share = self.up_share_error.evaluate(share)
+        # Miller hold, at the error that the pull-up's node stands for
+        if self.pull_up.proportional:
+            signalled, signalled_x = y[self.up], 1.0
+        else:
+            share, share_x = self.pull_up.share(y[self.up])
+            signalled, signalled_share = self.up_share_error.evaluate(share)
+            signalled_x = signalled_share * share_x
         hold, hold_error, hold_miller = self.hold.evaluate(signalled, miller)
         f[MILLER] += hold
         jacobian[MILLER, MILLER] += hold_miller
-        jacobian[MILLER, self.up] += hold_error * signalled_share * share_x
+        jacobian[MILLER, self.up] += hold_error * signalled_x
 
         # M9 sources into out, M10 sinks from it
         m9, m9_out = self.m9.evaluate(out)

@@ -4,6 +4,9 @@ import math
 
 import numpy as np
 
+# pair and load device types of each channel
+DEVICES = {"low": ("p", "n"), "high": ("n", "p")}
+
 
 def systematic(parameters, level):
     """v(out) - level at a DAC level, from the closed-loop DC sweep, V."""
@@ -26,16 +29,20 @@ def sigma(parameters):
     each pair of devices vary independently, so with sigma(dVt) = Avt / sqrt(WL) and
     sigma(db) = Abeta / sqrt(WL) for one device,
 
-        sigma^2 = 2 Avt_p^2 / A_pair + 2 (gm_load / gm1)^2 Avt_n^2 / A_load
-                + (I/2 / gm1)^2 2 Abeta_p^2 / A_pair + (Id / gm1)^2 2 Abeta_n^2 / A_load.
+        sigma^2 = 2 Avt_pair^2 / A_pair + 2 (gm_load / gm1)^2 Avt_load^2 / A_load
+                + (I/2 / gm1)^2 2 Abeta_pair^2 / A_pair + (Id / gm1)^2 2 Abeta_load^2 / A_load.
+
+    The lower channel has a PMOS pair on an NMOS load, the upper channel the reverse.
     """
     matching = parameters.matching
+    pair_type, load_type = DEVICES[parameters.polarity]
     gm1 = parameters.first_stage["gm1"]
     half_tail = parameters.first_stage["tail"] / 2
     pair = 2 / matching["pair_area"]
     load = 2 / matching["load_area"]
 
-    threshold = pair * matching["avt_p"] ** 2 + load * (matching["gm_load"] / gm1) ** 2 * matching["avt_n"] ** 2
-    current_factor = (half_tail / gm1) ** 2 * pair * matching["abeta_p"] ** 2 \
-        + (matching["load_current"] / gm1) ** 2 * load * matching["abeta_n"] ** 2
+    threshold = pair * matching[f"avt_{pair_type}"] ** 2 \
+        + load * (matching["gm_load"] / gm1) ** 2 * matching[f"avt_{load_type}"] ** 2
+    current_factor = (half_tail / gm1) ** 2 * pair * matching[f"abeta_{pair_type}"] ** 2 \
+        + (matching["load_current"] / gm1) ** 2 * load * matching[f"abeta_{load_type}"] ** 2
     return math.sqrt(threshold + current_factor)

@@ -1,4 +1,10 @@
-"""Parameter file of the model, as written by the model bench."""
+"""Parameter file of the model, as written by the model bench.
+
+Every value is in the lower channel's frame. For the upper channel (polarity "high") a voltage
+is vdd less the node's and a current runs the other way, so its pull-down, the driver of its
+slow edge, is the file's pull_up, M10p is m10 and M9n is m9, and its levels run from 0.2 to 1.5 V
+as the lower channel's do.
+"""
 
 import json
 import math
@@ -69,12 +75,18 @@ SIGN_TOLERANCE = 1e-6
 
 NOISE_BAND = (1.0, 1e6)
 
+POLARITIES = ("low", "high")
+
+NODES = ("up_node", "down_node")
+NODE_KINDS = ("integrating", "proportional")
+
 # The driver tables must reach beyond both trips, so that a full step finds the drivers on.
 TRIP_MARGIN = 5e-3
 
 
 @dataclass(frozen=True)
 class Parameters:
+    polarity: str
     corner: str
     vdd: float
     temp: float
@@ -146,6 +158,10 @@ def check(data, path="<data>"):
     if not isinstance(data, dict):
         raise ParameterError("the file is not a JSON object")
 
+    if "polarity" not in data:
+        raise ParameterError("polarity: missing")
+    if data["polarity"] not in POLARITIES:
+        raise ParameterError(f"polarity: {data['polarity']!r} is neither 'low' nor 'high'")
     if "corner" not in data:
         raise ParameterError("corner: missing")
     if not isinstance(data["corner"], str):
@@ -187,6 +203,11 @@ def check(data, path="<data>"):
         raise ParameterError("noise.density: negative density")
 
     drivers = groups["drivers"]
+    for key in NODES:
+        kind = _field(data, "drivers", key)
+        if kind not in NODE_KINDS:
+            raise ParameterError(f"drivers.{key}: {kind!r} is neither 'integrating' nor 'proportional'")
+        drivers[key] = kind
     if not drivers["down_trip"] < 0 < drivers["up_trip"]:
         raise ParameterError(f"drivers.up_trip, drivers.down_trip: expected down_trip < 0 < up_trip, "
                              f"got {drivers['down_trip']!r} and {drivers['up_trip']!r}")
@@ -208,7 +229,8 @@ def check(data, path="<data>"):
         raise ParameterError(f"noise.frequency: {frequency[0]:g} to {frequency[-1]:g} Hz "
                              f"does not cover {low:g} to {high:g} Hz")
 
-    return Parameters(corner=data["corner"], vdd=vdd, temp=temp, path=str(path), **groups)
+    return Parameters(polarity=data["polarity"], corner=data["corner"], vdd=vdd, temp=temp, path=str(path),
+                      **groups)
 
 
 def load(path):

@@ -1,16 +1,22 @@
-"""The model's figures for one corner: settling, gray-level error, offset sigma, noise, dead band."""
+"""The model's figures for one corner: settling, gray-level error, offset sigma, noise, dead band.
+
+The model runs in the lower channel's frame (see parameters), and the records are written in
+the channel's own voltages and drivers.
+"""
 
 import csv
 from pathlib import Path
+
+import numpy as np
 
 from . import figures as measure
 from . import gray, noise, offset
 from .channel import Channel, ChannelError, Stimulus
 from .parameters import load
 
-# Settle bench: 0.2 V, 1.5 V, 0.2 V for 25 us each
-SETTLE_LOW = 0.2
-SETTLE_HIGH = 1.5
+# Settle bench: a full-scale rise then a fall, 25 us each. The upper channel's rise, vdd - 1.5 V
+# to vdd - 0.2 V, runs from 1.5 V to 0.2 V in the frame.
+SETTLE_LEVELS = {"low": (0.2, 1.5), "high": (1.5, 0.2)}
 SETTLE_LEVEL = 25e-6
 SETTLE_MAX_STEP = 20e-9
 
@@ -25,11 +31,12 @@ class ModelError(RuntimeError):
     pass
 
 
-def settle_stimulus():
+def settle_stimulus(polarity="low"):
     edge = measure.EDGE
     rise, fall, end = SETTLE_LEVEL, 2 * SETTLE_LEVEL, 3 * SETTLE_LEVEL
+    bottom, top = SETTLE_LEVELS[polarity]
     return Stimulus([0.0, rise, rise + edge, fall, fall + edge, end],
-                    [SETTLE_LOW, SETTLE_LOW, SETTLE_HIGH, SETTLE_HIGH, SETTLE_LOW, SETTLE_LOW])
+                    [bottom, bottom, top, top, bottom, bottom])
 
 
 def gray_stimulus(levels):
@@ -46,7 +53,8 @@ def gray_stimulus(levels):
 
 
 def settle(channel):
-    trace = channel.simulate(settle_stimulus(), 3 * SETTLE_LEVEL, max_step=SETTLE_MAX_STEP)
+    """Settling times of the channel's rise and fall, each from its own edge, and the trace."""
+    trace = channel.simulate(settle_stimulus(channel.polarity), 3 * SETTLE_LEVEL, max_step=SETTLE_MAX_STEP)
     rise = measure.settling_time(trace.time, trace.far, SETTLE_LEVEL, 2 * SETTLE_LEVEL - 10e-9, 2 * SETTLE_LEVEL)
     fall = measure.settling_time(trace.time, trace.far, 2 * SETTLE_LEVEL, 3 * SETTLE_LEVEL - 10e-9, 3 * SETTLE_LEVEL)
     return rise, fall, trace
@@ -75,8 +83,8 @@ def figures(parameters_path, folder=None):
 
     if folder is not None:
         Path(folder).mkdir(parents=True, exist_ok=True)
-        write_settle(Path(folder) / "model_settle.csv", trace)
-        write_lines(Path(folder) / "model_lines.csv", levels, offsets, errors)
+        write_settle(Path(folder) / "model_settle.csv", trace, parameters)
+        write_lines(Path(folder) / "model_lines.csv", levels, offsets, errors, parameters)
 
     return {
         "model_rise_us": float(rise * 1e6),
@@ -90,19 +98,36 @@ def figures(parameters_path, folder=None):
 
 # Records
 
-def write_settle(path, trace):
+def channel_volts(parameters, values):
+    """Frame voltages as the channel's own."""
+    values = np.asarray(values, dtype=float)
+    return values if parameters.polarity == "low" else parameters.vdd - values
+
+
+def channel_difference(parameters, values):
+    """A frame difference (an offset or an error) as the channel's own."""
+    values = np.asarray(values, dtype=float)
+    return values if parameters.polarity == "low" else -values
+
+
+def write_settle(path, trace, parameters):
+    high = parameters.polarity == "high"
+    volts = [channel_volts(parameters, values)
+             for values in (trace.inp, trace.out, trace.far, trace.stage1, trace.miller)]
+    pull_up, pull_down = (trace.pull_down, trace.pull_up) if high else (trace.pull_up, trace.pull_down)
     with open(path, "w", newline="", encoding="ascii") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_us", "inp_v", "out_v", "far_v", "stage1_v", "miller_v",
-                         "pull_up_ma", "pull_down_ma", "m10_ma"])
-        columns = zip(trace.time, trace.inp, trace.out, trace.far, trace.stage1, trace.miller,
-                      trace.pull_up, trace.pull_down, trace.m10)
-        for t, inp, out, far, stage1, miller, up, down, m10 in columns:
+                         "pull_up_ma", "pull_down_ma", "m10p_ma" if high else "m10_ma"])
+        for t, inp, out, far, stage1, miller, up, down, m10 in zip(trace.time, *volts, pull_up, pull_down, trace.m10):
             writer.writerow([f"{t * 1e6:.6f}", f"{inp:.6f}", f"{out:.6f}", f"{far:.6f}", f"{stage1:.6f}",
                              f"{miller:.6f}", f"{up * 1e3:.6f}", f"{down * 1e3:.6f}", f"{m10 * 1e3:.6f}"])
 
 
-def write_lines(path, levels, offsets, errors):
+def write_lines(path, levels, offsets, errors, parameters):
+    levels = channel_volts(parameters, levels)
+    offsets = channel_difference(parameters, offsets)
+    errors = channel_difference(parameters, errors)
     with open(path, "w", newline="", encoding="ascii") as handle:
         writer = csv.writer(handle)
         writer.writerow(["line", "level_v", "offset_mv", "error_mv"])

@@ -11,7 +11,7 @@ from model.channel import MILLER, OUT, STAGE1, Channel, Stimulus
 from model.ladder import Ladder
 from model.loop import Loop
 from model.parameters import ParameterError, check, load
-from model.run import gray_lines, settle
+from model.run import gray_lines, settle, settle_stimulus, write_lines, write_settle
 from model.solver import integrate
 
 TAIL = 7.5e-6
@@ -62,7 +62,7 @@ def parameter_data(c1=4e-13, c_miller=1e-13, aided=True):
 
     frequency = np.logspace(0, 6, 61)
     return {
-        "corner": "tt", "vdd": 3.3, "temp": 27.0,
+        "polarity": "low", "corner": "tt", "vdd": 3.3, "temp": 27.0,
         "first_stage": {
             "error": list(first_error),
             "current": [-TAIL * math.tanh(GM1 * e / TAIL) for e in first_error],
@@ -74,6 +74,7 @@ def parameter_data(c1=4e-13, c_miller=1e-13, aided=True):
             "pull_down": [[pull_down(o, e) for e in driver_error] for o in driver_out],
             "up_trip": UP_TRIP, "down_trip": DOWN_TRIP, "up_start": UP_START, "down_start": DOWN_START,
             "up_delay": UP_DELAY, "down_delay": DOWN_DELAY,
+            "up_node": "integrating", "down_node": "integrating",
         },
         "output_stage": {
             "out": list(outs), "stage1": list(stage1),
@@ -347,6 +348,107 @@ def test_pull_up_lets_go_at_the_rate_of_its_underdrive(parameters):
     assert expected > 5 * UP_DELAY
 
 
+# Proportional comparator node
+
+GRADE = 0.05
+
+
+def graded_data():
+    """The pull-up on a diode-loaded node: its current grows over 50 mV past the trip."""
+    data = parameter_data()
+    drivers = data["drivers"]
+    drivers["up_node"] = "proportional"
+    drivers["pull_up"] = [[UP_CURRENT * (1.2 - 0.2 * out) * min(max((e - UP_TRIP) / GRADE, 0.0), 1.0)
+                           for e in drivers["error"]] for out in drivers["out"]]
+    return data
+
+
+@pytest.fixture(scope="module")
+def graded():
+    return check(graded_data())
+
+
+# The 100 mV step past the trip is held at the table's 0.1 V, and half of the full current is
+# reached at 32.5 mV, so the lag is 60 ns / ln(1 / 0.675) = 152.7 ns.
+GRADED_LAG = UP_DELAY / math.log(1 / (1 - (UP_TRIP + GRADE / 2) / 0.1))
+
+
+def test_proportional_lag_from_the_delay(graded):
+    channel = Channel(graded)
+    assert channel.pull_up.proportional and not channel.pull_down.proportional
+    assert channel.pull_up.lag == pytest.approx(GRADED_LAG, rel=1e-6)
+    assert GRADED_LAG == pytest.approx(152.7e-9, rel=1e-3)
+
+
+def test_proportional_node_follows_a_step_through_its_lag(graded):
+    # out pinned at 0.6 V, inp stepped 100 mV past the trip: the node runs to the held 0.1 V
+    # along 1 - exp(-t / lag), and the driver ends at its static table current
+    channel = Channel(graded, ladder=None, load_capacitance=1.0)
+    edge = 1e-6
+    trace = channel.simulate(Stimulus([0.0, edge, edge + 1e-12], [0.6, 0.6, 0.6 + UP_TRIP + 0.1]), edge + 1.5e-6,
+                             max_step=1e-9)
+    node = trace.states[:, channel.up]
+    rest = trace.at(edge, node)
+    for multiple in (0.5, 1.0, 2.0):
+        expected = rest + (0.1 - rest) * (1 - math.exp(-multiple))
+        assert trace.at(edge + multiple * GRADED_LAG, node) == pytest.approx(expected, abs=0.3e-3)
+
+    final = UP_CURRENT * (1.2 - 0.2 * 0.6)
+    current = trace.pull_up
+    assert trace.at(edge + 1.5e-6, current) == pytest.approx(final, rel=0.01)
+    after = np.where(current >= final / 2)[0][0]
+    crossing = np.interp(final / 2, current[after - 1:after + 1], trace.time[after - 1:after + 1])
+    assert crossing - edge == pytest.approx(UP_DELAY, rel=0.03)
+
+
+def test_proportional_node_sources_only_past_its_trip(graded):
+    # a step the other way leaves the pull-up off, and past the trip it sources into out
+    channel = Channel(graded, ladder=None, load_capacitance=1.0)
+    edge = 1e-6
+    trace = channel.simulate(Stimulus([0.0, edge, edge + 1e-12], [0.6, 0.6, 0.6 - UP_TRIP - 0.1]), edge + 1e-6,
+                             max_step=1e-9)
+    assert trace.at(edge + 1e-6, trace.states[:, channel.up]) == pytest.approx(-0.1, abs=0.5e-3)
+    assert np.max(trace.pull_up) < 1e-12
+
+    y = channel.guess(0.6)
+    channel.stimulus = Stimulus([0.0], [y[OUT]])
+    f_rest, _ = channel.evaluate(0.0, y)
+    y[channel.up] = UP_TRIP + GRADE / 2
+    f, _ = channel.evaluate(0.0, y)
+    assert f[OUT] - f_rest[OUT] == pytest.approx(UP_CURRENT * (1.2 - 0.2 * y[OUT]) / 2, rel=1e-3)
+
+
+def test_hold_follows_the_proportional_node(graded):
+    # miller 0.2 V below the hold's centre, the node past the trip while the error is back at zero
+    channel = Channel(graded, ladder=None)
+    y = channel.guess(0.85)
+    y[STAGE1] = y[MILLER] = 0.4
+    channel.stimulus = Stimulus([0.0], [y[OUT]])
+    y[channel.up] = 0.1
+    f, _ = channel.evaluate(0.0, y)
+    assert f[MILLER] == pytest.approx(40e-6, rel=1e-6)
+    y[channel.up] = 0.0
+    f, _ = channel.evaluate(0.0, y)
+    assert abs(f[MILLER]) < 1e-12
+
+
+@pytest.mark.parametrize("up", [-0.02, 0.02, 0.08])
+def test_proportional_jacobian_matches_differences(graded, up):
+    channel = Channel(graded)
+    channel.stimulus = Stimulus([0.0], [0.9])
+    y = channel.guess(0.85)
+    y[[STAGE1, MILLER, OUT]] = [0.45, 0.55, 0.853]
+    y[3:3 + channel.sections] = np.linspace(0.84, 0.8, channel.sections)
+    y[channel.up], y[channel.down] = up, 0.3
+    f, jacobian = channel.evaluate(0.0, y)
+    for k in range(channel.size):
+        step = 1e-7
+        shifted = y.copy()
+        shifted[k] += step
+        column = (channel.evaluate(0.0, shifted)[0] - f) / step
+        assert column == pytest.approx(jacobian[:, k], rel=1e-3, abs=1e-9)
+
+
 def test_settle_rise_and_fall_are_between_ideal_and_slew(parameters):
     rise, fall, trace = settle(Channel(parameters))
     # no faster than an ideal source, and faster than M9 alone (1.3 V x 680 pF / 19 uA = 46 us)
@@ -354,6 +456,62 @@ def test_settle_rise_and_fall_are_between_ideal_and_slew(parameters):
     assert 1.96e-6 < fall < 5e-6
     assert np.max(trace.pull_up) > 0.5 * UP_CURRENT
     assert np.max(trace.pull_down) > 0.5 * DOWN_CURRENT
+
+
+# Polarity
+
+@pytest.fixture(scope="module")
+def upper():
+    data = parameter_data()
+    data["polarity"] = "high"
+    return check(data)
+
+
+def test_settle_stimulus_of_each_polarity():
+    # the upper channel's rise, vdd - 1.5 V to vdd - 0.2 V, is a fall from 1.5 V to 0.2 V in the frame
+    low, high = settle_stimulus("low"), settle_stimulus("high")
+    assert [low(t) for t in (1e-6, 30e-6, 60e-6)] == pytest.approx([0.2, 1.5, 0.2])
+    assert [high(t) for t in (1e-6, 30e-6, 60e-6)] == pytest.approx([1.5, 0.2, 1.5])
+
+
+def test_upper_rise_and_fall_are_the_frame_fall_and_rise(parameters, upper):
+    # the same tables in the upper channel: its rise is the frame's fast fall and its fall the slow rise
+    low_rise, low_fall, _ = settle(Channel(parameters))
+    high_rise, high_fall, trace = settle(Channel(upper))
+    assert low_rise != pytest.approx(low_fall, rel=0.02)
+    assert high_rise == pytest.approx(low_fall, rel=0.02)
+    assert high_fall == pytest.approx(low_rise, rel=0.02)
+
+    # the frame's pull-up, the upper channel's pull-down, drives the second edge
+    second = trace.time > 50e-6
+    assert np.max(trace.pull_up[second]) > 0.5 * UP_CURRENT
+    assert np.max(trace.pull_up[~second]) < 1e-3 * UP_CURRENT
+
+
+def test_upper_records_are_in_the_channel_volts(upper, tmp_path):
+    _, _, trace = settle(Channel(upper))
+    path = tmp_path / "model_settle.csv"
+    write_settle(path, trace, upper)
+    rows = np.genfromtxt(path, delimiter=",", names=True)
+    assert rows["out_v"][0] == pytest.approx(3.3 - 1.5 - 1e-3, abs=1e-4)
+    assert np.max(rows["inp_v"]) == pytest.approx(3.1)
+    assert "m10p_ma" in rows.dtype.names
+
+    # the channel's pull-down carries the frame's pull-up
+    assert np.max(rows["pull_down_ma"]) == pytest.approx(np.max(trace.pull_up) * 1e3, rel=1e-3)
+    assert np.max(rows["pull_up_ma"]) == pytest.approx(np.max(trace.pull_down) * 1e3, rel=1e-3)
+
+    path = tmp_path / "model_lines.csv"
+    write_lines(path, [0.2, 1.5], [-1e-3, 1e-3], [0.4e-3, -0.2e-3], upper)
+    rows = np.genfromtxt(path, delimiter=",", names=True)
+    assert rows["level_v"] == pytest.approx([3.1, 1.8])
+    assert rows["offset_mv"] == pytest.approx([1.0, -1.0])
+    assert rows["error_mv"] == pytest.approx([-0.4, 0.2])
+
+    write_lines(path, [0.2, 1.5], [-1e-3, 1e-3], [0.4e-3, -0.2e-3], check(parameter_data()))
+    rows = np.genfromtxt(path, delimiter=",", names=True)
+    assert rows["level_v"] == pytest.approx([0.2, 1.5])
+    assert rows["error_mv"] == pytest.approx([0.4, -0.2])
 
 
 def test_gray_lines_settle_to_their_levels(parameters):
@@ -489,6 +647,26 @@ def test_offset_sigma_known_terms():
     assert offset.sigma(check(data)) == pytest.approx(1e-5, rel=1e-9)
 
 
+def test_offset_sigma_takes_the_upper_pair_as_nmos():
+    data = parameter_data()
+    data["polarity"] = "high"
+    matching = data["matching"]
+    matching.update(pair_area=2e-10, load_area=2e-10, avt_p=0.0, avt_n=1e-8, abeta_p=0.0, abeta_n=0.0)
+    # an NMOS pair's 1 mV, as the PMOS pair gives in the lower channel
+    assert offset.sigma(check(data)) == pytest.approx(1e-3, rel=1e-9)
+
+    matching.update(avt_p=1e-8, avt_n=0.0, gm_load=GM1 / 2)
+    # a PMOS load's 1 mV at half
+    assert offset.sigma(check(data)) == pytest.approx(0.5e-3, rel=1e-9)
+
+    matching.update(avt_p=0.0, abeta_n=1e-8)
+    assert offset.sigma(check(data)) == pytest.approx(TAIL / 2 / GM1 * 1e-3, rel=1e-9)
+
+    # the same NMOS spread sits in the lower channel's load, at Id / gm1
+    data["polarity"] = "low"
+    assert offset.sigma(check(data)) == pytest.approx(3.8e-6 / GM1 * 1e-3, rel=1e-9)
+
+
 def test_systematic_offset_interpolates_the_sweep(parameters):
     assert offset.systematic(parameters, 0.85) == pytest.approx(0.0, abs=1e-12)
     assert offset.systematic(parameters, 1.5) == pytest.approx(1e-3)
@@ -544,6 +722,11 @@ def break_data(change):
     (lambda d: d["drivers"].update(pull_down=[[-x for x in row] for row in d["drivers"]["pull_down"]]),
      "drivers.pull_down"),
     (lambda d: d["noise"].update(frequency=list(np.logspace(1, 6, 61))), "noise.frequency"),
+    (lambda d: d.pop("polarity"), "polarity: missing"),
+    (lambda d: d.update(polarity="upper"), "polarity: 'upper'"),
+    (lambda d: d.update(polarity=None), "polarity: None"),
+    (lambda d: d["drivers"].pop("up_node"), "drivers.up_node: missing"),
+    (lambda d: d["drivers"].update(down_node="diode"), "drivers.down_node: 'diode'"),
 ])
 def test_bad_file_fails_naming_the_key(tmp_path, change, key):
     path = write(tmp_path, break_data(change))

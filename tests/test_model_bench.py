@@ -12,9 +12,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model_bench"
+CASES_HIGH = ROOT / "tests" / "cases" / "model_bench_high"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_bench  # noqa: E402
+from model_bench import HIGH, LOW  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
 TAIL = 7.5e-6
@@ -31,7 +33,7 @@ SWITCH_WIDTH = 0.3e-3
 def write_table(path, names, columns):
     rows = np.column_stack(columns)
     with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<18}" for name in names) + "\n")
+        handle.write(" " + "".join(f"{name:<15} " for name in names) + "\n")
         for row in rows:
             handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
 
@@ -135,14 +137,14 @@ def test_missing_column_fails(tmp_path):
 
 # Drivers and trips
 
-def write_drivers(folder, outs=DRIVER_OUTS):
+def write_drivers(folder, outs=DRIVER_OUTS, frame=LOW):
     windows = {"coarse": sweep(-0.1, 0.1, 10e-3),
                "up": sweep(5.1e-3, 12.1e-3, 0.25e-3),
                "down": sweep(-34.1e-3, -27.1e-3, 0.25e-3)}
     for part, error in windows.items():
         inner, outer = nested(error, np.array(outs))
         write_table(folder / f"model_drivers_{part}.txt",
-                    ["v-sweep", "v(out)", "vpull_up#branch", "vpull_down#branch"],
+                    ["v-sweep", frame.out, frame.pull_up, frame.pull_down],
                     [inner, outer, pull_up(inner, outer), pull_down(inner, outer)])
 
 
@@ -172,6 +174,41 @@ def test_driver_tables_are_out_by_error(tmp_path):
     assert len(error) == 21 - 2 + 2 * 29
 
 
+def test_switching_drivers_are_integrating(tmp_path):
+    write_drivers(tmp_path)
+    tables = model_bench.drivers(tmp_path)
+    assert tables["up_node"] == "integrating" and tables["down_node"] == "integrating"
+
+
+def graded(error, trip, sign):
+    """A driver on a diode-loaded node: 1 uA at the trip, half of 0.8 mA 50 mV past it."""
+    beyond = sign * (error - trip)
+    return np.where(beyond > 0, 1e-6 + 0.8e-3 * np.minimum(beyond / 0.1, 1.0), 1e-6 * np.exp(beyond / 1e-3))
+
+
+@pytest.mark.parametrize("trip, sign", [(9.4e-3, 1), (-20e-3, -1)])
+def test_node_kind_from_the_span_to_half_current(trip, sign):
+    error = sweep(-0.1, 0.1, 0.5e-3)
+    assert model_bench.node_kind(error, graded(error, trip, sign), trip, "graded") == "proportional"
+
+    # the same driver switched within 3 mV is integrating, whichever side it trips on
+    steep = 0.8e-3 / (1 + np.exp(-sign * (error - trip - sign * 1.5e-3) / 0.3e-3))
+    assert model_bench.node_kind(error, steep, trip, "steep") == "integrating"
+
+
+def test_upper_graded_pull_down_marked_proportional(tmp_path):
+    # the upper deck's pull-down, in the frame's pull-up column, on a diode-loaded node
+    write_drivers(tmp_path, frame=HIGH)
+    for part in ("coarse", "up", "down"):
+        path = tmp_path / f"model_drivers_{part}.txt"
+        table = model_bench.read_table(path, ["v-sweep", HIGH.out, HIGH.pull_up, HIGH.pull_down])
+        inner, outer = table["v-sweep"], table[HIGH.out]
+        write_table(path, ["v-sweep", HIGH.out, HIGH.pull_up, HIGH.pull_down],
+                    [inner, outer, graded(inner, up_crossing(0.85), 1), table[HIGH.pull_down]])
+    tables = model_bench.drivers(tmp_path, HIGH)
+    assert tables["up_node"] == "proportional" and tables["down_node"] == "integrating"
+
+
 def test_driver_on_at_balance_fails(tmp_path):
     error = sweep(-0.1, 0.1, 20e-3)
     current = 1e-4 * np.ones_like(error)
@@ -195,6 +232,29 @@ def test_driver_current_of_the_wrong_sign_fails(tmp_path):
         model_bench.drivers(tmp_path)
 
 
+def test_upper_drivers_read_in_the_frame(tmp_path):
+    # the upper deck writes its pull-down, the driver of the slow edge, where the frame has the pull-up
+    write_drivers(tmp_path, frame=HIGH)
+    header = (tmp_path / "model_drivers_up.txt").read_text().split("\n")[0].split()
+    assert header == ["v-sweep", "v(vdd,out)", "vpull_down#branch", "vpull_up#branch"]
+    tables = model_bench.drivers(tmp_path, HIGH)
+    assert tables["up_trip"] == pytest.approx(up_crossing(0.85), abs=0.05e-3)
+    assert tables["down_trip"] == pytest.approx(down_crossing(0.85), abs=0.05e-3)
+    assert tables["out"] == pytest.approx(list(DRIVER_OUTS))
+    with pytest.raises(BenchError, match="lacks v\\(out\\)"):
+        model_bench.drivers(tmp_path, LOW)
+
+
+def test_upper_drivers_left_unmirrored_fail(tmp_path):
+    # the upper channel's own pull-up in the frame's pull-up column puts both trips on the wrong side
+    write_drivers(tmp_path)
+    for part in ("coarse", "up", "down"):
+        path = tmp_path / f"model_drivers_{part}.txt"
+        path.write_text(path.read_text().replace("v(out)    ", "v(vdd,out)", 1))
+    with pytest.raises(BenchError, match="wrong sides"):
+        model_bench.drivers(tmp_path, HIGH)
+
+
 def test_uneven_nested_sweep_fails(tmp_path):
     write_drivers(tmp_path)
     path = tmp_path / "model_drivers_coarse.txt"
@@ -206,14 +266,14 @@ def test_uneven_nested_sweep_fails(tmp_path):
 
 # Comparator delays
 
-def write_step(folder, side, delay, lag):
+def write_step(folder, side, delay, lag, frame=LOW):
     time = sweep(0, 350e-9, 2e-9)
     level = 0.107 if side == "up" else -0.128
     drive = np.interp(time, [0, 20e-9, 21e-9, 1], [0, 0, level, level])
     start = 20.5e-9 + delay
     current = np.where(time > start, 0.8e-3 * (1 - np.exp(-(time - start) / lag)), 0.0)
-    column = "vpull_up#branch" if side == "up" else "vpull_down#branch"
-    write_table(folder / f"model_step_{side}.txt", ["time", "v(dac)", "v(out)", column],
+    column = frame.pull_up if side == "up" else frame.pull_down
+    write_table(folder / f"model_step_{side}.txt", ["time", frame.dac, frame.out, column],
                 [time, 0.85 + drive, np.full_like(time, 0.85), current])
 
 
@@ -225,6 +285,16 @@ def test_delays_from_step_to_half_current(tmp_path):
     assert found["down_delay"] == pytest.approx(80e-9 + 20e-9 * math.log(2), abs=0.5e-9)
     assert found["up_start"] == pytest.approx(50e-9 + 30e-9 * math.log(1 / 0.9), abs=0.5e-9)
     assert found["down_start"] == pytest.approx(80e-9 + 20e-9 * math.log(1 / 0.9), abs=0.5e-9)
+
+
+def test_upper_delays_take_each_driver_from_its_own_step(tmp_path):
+    # the frame's up step is the upper channel's fall, which its pull-down answers
+    write_step(tmp_path, "up", 50e-9, 30e-9, HIGH)
+    write_step(tmp_path, "down", 80e-9, 20e-9, HIGH)
+    assert "vpull_down#branch" in (tmp_path / "model_step_up.txt").read_text().split("\n")[0]
+    found = model_bench.delays(tmp_path, HIGH)
+    assert found["up_delay"] == pytest.approx(50e-9 + 30e-9 * math.log(2), abs=0.5e-9)
+    assert found["down_delay"] == pytest.approx(80e-9 + 20e-9 * math.log(2), abs=0.5e-9)
 
 
 def test_step_the_wrong_way_fails(tmp_path):
@@ -252,16 +322,18 @@ def m9(out):
     return 19e-6 * (1 - 0.01 * out)
 
 
-def write_output_stage(folder):
+def write_output_stage(folder, frame=LOW, pull_up_leak=1e-12):
     stage1 = {"coarse": sweep(0, 1.6, 0.1), "fine": sweep(REST - 0.15, REST + 0.15, 0.01)}
     outs = {"low": sweep(0.1, 0.5, 0.1), "high": sweep(0.8, 1.7, 0.3)}
     for group, out_values in outs.items():
         for part, axis in stage1.items():
             inner, outer = nested(axis, out_values)
             leak = np.full_like(inner, 1e-12)
+            up_leak = np.full_like(inner, pull_up_leak)
             write_table(folder / f"model_output_{part}_{group}.txt",
-                        ["v-sweep", "v(out)", "vsink#branch", "i(vout)", "vpull_up#branch", "vpull_down#branch"],
-                        [inner, outer, m10(outer, inner), m9(outer) - m10(outer, inner), leak, leak])
+                        ["v-sweep", frame.out, frame.sink, "i(vout)", frame.pull_up, frame.pull_down],
+                        [inner, outer, m10(outer, inner), m9(outer) - m10(outer, inner) + up_leak - leak,
+                         up_leak, leak])
 
 
 def test_output_stage_tables_are_out_by_stage1(tmp_path):
@@ -279,6 +351,21 @@ def test_output_stage_tables_are_out_by_stage1(tmp_path):
     assert tables["m9"] == pytest.approx(m9(outs), rel=1e-6)
 
 
+def test_upper_output_stage_takes_m10p_from_vdd_source(tmp_path):
+    # M10p's current in vsource, and M9n's from out's balance with the frame's pull-up (vpull_down) taken out
+    write_output_stage(tmp_path, HIGH, pull_up_leak=2e-6)
+    header = (tmp_path / "model_output_fine_low.txt").read_text().split("\n")[0].split()
+    assert header[2:] == ["vsource#branch", "i(vout)", "vpull_down#branch", "vpull_up#branch"]
+    tables = model_bench.output_stage(tmp_path, HIGH)
+    outs = np.array(tables["out"])
+    stage1 = np.array(tables["stage1"])
+    for row, out in enumerate(outs):
+        assert tables["m10"][row] == pytest.approx(m10(out, stage1), rel=1e-6, abs=1e-15)
+    assert tables["m9"] == pytest.approx(m9(outs), rel=1e-6)
+    with pytest.raises(BenchError, match="lacks"):
+        model_bench.output_stage(tmp_path, LOW)
+
+
 # Hold
 
 def hold_current(error, miller):
@@ -286,13 +373,14 @@ def hold_current(error, miller):
     return enable * 2e-4 * (0.62 - miller) + 1e-12
 
 
-def test_hold_table_is_error_by_miller(tmp_path):
+@pytest.mark.parametrize("frame", [LOW, HIGH])
+def test_hold_table_is_error_by_miller(tmp_path, frame):
     miller = sweep(REST - 0.5, REST + 0.5, 0.1)
     for part, errors in (("coarse", sweep(-0.1, 0.1, 20e-3)), ("up", sweep(5e-3, 12e-3, 0.5e-3))):
         inner, outer = nested(miller, errors)
-        write_table(tmp_path / f"model_hold_{part}.txt", ["v-sweep", "v(dac)", "v(out)", "i(vmiller)"],
+        write_table(tmp_path / f"model_hold_{part}.txt", ["v-sweep", frame.dac, frame.out, "i(vmiller)"],
                     [inner, 0.85 + outer, np.full_like(inner, 0.85), hold_current(outer, inner)])
-    tables = model_bench.hold(tmp_path, 0.58)
+    tables = model_bench.hold(tmp_path, 0.58, frame)
     error = np.array(tables["error"])
     assert tables["miller"] == pytest.approx(miller)
     assert len(tables["current"]) == len(error) and len(tables["current"][0]) == len(miller)
@@ -303,7 +391,7 @@ def test_hold_table_is_error_by_miller(tmp_path):
 
 # Passives from the four small-signal runs
 
-def write_ac(folder, cc, rz, c1, c_miller, c_out, conductance, gm_load, frequency=1e5):
+def write_ac(folder, cc, rz, c1, c_miller, c_out, conductance, gm_load, frequency=1e5, frame=LOW):
     omega = 2 * math.pi * frequency
     runs = {
         "stage1": {"i(vmiller)": 1 / rz, "i(vstage1)": -(conductance + 1j * omega * c1), "i(vout)": -4.8e-4},
@@ -313,7 +401,7 @@ def write_ac(folder, cc, rz, c1, c_miller, c_out, conductance, gm_load, frequenc
     runs["miller"]["i(vstage1)"] = 1 / rz + runs["miller"]["i(vmiller)"]
     runs["out"]["i(vstage1)"] = GM1 + runs["out"]["i(vmiller)"]
     mirror = 1e-6 / (gm_load + 1j * omega * 2e-13)
-    runs["mirror"] = {"i(vstage1)": -gm_load * mirror, "i(vmiller)": 0j, "v(xcore.mirror)": mirror}
+    runs["mirror"] = {"i(vstage1)": -gm_load * mirror, "i(vmiller)": 0j, frame.mirror: mirror}
     for name, values in runs.items():
         names, columns = ["frequency"], [np.array([frequency])]
         for vector, value in values.items():
@@ -335,6 +423,16 @@ def test_passives_recovered(tmp_path):
     assert gm_load == pytest.approx(1.9e-5, rel=1e-6)
 
 
+def test_upper_load_transconductance_from_the_mirror_below_vdd(tmp_path):
+    write_ac(tmp_path, cc=4.6e-12, rz=46e3, c1=0.4e-12, c_miller=0.03e-12, c_out=5.8e-12,
+             conductance=2e-7, gm_load=2.6e-5, frame=HIGH)
+    found, _, gm_load = model_bench.passives(tmp_path, HIGH)
+    assert gm_load == pytest.approx(2.6e-5, rel=1e-6)
+    assert found["cc"] == pytest.approx(4.6e-12, rel=1e-6)
+    with pytest.raises(BenchError, match="lacks v\\(xcore.mirror\\)"):
+        model_bench.passives(tmp_path, LOW)
+
+
 def test_passive_of_the_wrong_sign_fails(tmp_path):
     write_ac(tmp_path, cc=-5.1e-12, rz=51e3, c1=0.3e-12, c_miller=0.04e-12, c_out=3.6e-12,
              conductance=2e-7, gm_load=1.9e-5)
@@ -350,6 +448,19 @@ def test_complex_column_read_as_pair(tmp_path):
 
 
 # Closed loop
+
+def test_upper_offset_and_miller_below_vdd(tmp_path):
+    level = sweep(0.2, 1.5, 0.05)
+    write_table(tmp_path / "model_offset.txt", ["v-sweep", "v(vdd,out)"], [level, level + 2e-3 - 1e-3 * level])
+    found = model_bench.offset(tmp_path, HIGH)
+    assert found["systematic"] == pytest.approx(2e-3 - 1e-3 * level, abs=1e-12)
+    with pytest.raises(BenchError, match="lacks v\\(out\\)"):
+        model_bench.offset(tmp_path, LOW)
+
+    write_table(tmp_path / "model_rest_closed.txt", ["vdd", "v(vdd,xcore.miller)", "v(vdd,xcore.stage1)"],
+                [np.array([3.3]), np.array([0.595]), np.array([0.594])])
+    assert model_bench.miller_at_rest(tmp_path, HIGH) == pytest.approx(0.595)
+
 
 def test_offset_and_noise_tables(tmp_path):
     level = sweep(0.2, 1.5, 0.05)
@@ -381,6 +492,17 @@ def test_areas_from_schematic_netlist():
     pair, load = model_bench.areas(text)
     assert pair == pytest.approx(160e-12)
     assert load == pytest.approx(60e-12)
+
+
+def test_upper_areas_take_the_nmos_pair_and_pmos_diode():
+    pair, load = model_bench.areas((CASES_HIGH / "netlist_fragment.spice").read_text(), HIGH)
+    assert pair == pytest.approx(2 * 80 * 4 * 1e-12)
+    assert load == pytest.approx(15 * 4 * 1e-12)
+
+
+def test_upper_areas_of_a_lower_netlist_fail():
+    with pytest.raises(BenchError, match="sg13_hv_nmos with its gate on inp"):
+        model_bench.areas((CASES / "netlist_fragment.spice").read_text(), HIGH)
 
 
 def test_netlist_without_pair_fails():
@@ -452,21 +574,64 @@ def test_clean_log_passes():
     model_bench.check_log("Note: Starting dynamic gmin stepping\nWarning: spice3 gmin stepping failed\n", "test")
 
 
+EXTRACTED = "* extracted\n.subckt buffer_core inp inn out iref vdd vss vdd_aux vss_aux vss_sink\n.ends\n"
+LEAVES = "* leaves\n.subckt input_pair_high vdd vss inp inn nbias mirror stage1\n.ends\n"
+
+
 def test_settle_deck_takes_the_core_from_signoff():
-    text = model_bench.settle_deck((ROOT / "benches" / "settle.sp").read_text(), "/run/header.spice", "/run/cells.spice")
+    text = model_bench.settle_deck((ROOT / "benches" / "settle.sp").read_text(), "/run/header.spice",
+                                   "/run/cells.spice", EXTRACTED)
     assert ".include /run/header.spice\n.include /run/cells.spice\n" in text
     assert "spice/buffer_core.spice" not in text
     assert f".include {ROOT / 'benches' / 'channel.spice'}\n" in text
     assert 'echo "rise_us = $&rise_us"' in text
 
 
-@pytest.mark.parametrize("deck", ["open_loop.sp", "closed_loop.sp"])
-def test_block_decks_expand(deck):
-    text = (ROOT / "benches" / "model" / deck).read_text()
-    expanded = model_bench.expand_template(text, "/run/header.spice", "/run/cells.spice")
-    assert "$SIGNOFF" not in expanded and "set num_threads=1" in expanded
+def test_upper_settle_deck_wires_the_leaves():
+    # signoff gives the upper channel's five leaves, so the core's wiring comes from spice/
+    text = model_bench.settle_deck((ROOT / "benches" / "high" / "settle.sp").read_text(), "/run/header.spice",
+                                   "/run/cells.spice", LEAVES, HIGH)
+    assert (f".include /run/header.spice\n.include /run/cells.spice\n"
+            f".include {ROOT / 'spice' / 'buffer_core_high.spice'}\n") in text
+    assert f".include {ROOT / 'benches' / 'high' / 'channel.spice'}\n" in text
+    assert "buffer_core_high" in text and 'echo "fall_us = $&fall_us"' in text
+
+    # a netlist that holds the core itself is not wired twice
+    core = LEAVES + ".subckt buffer_core_high inp inn out iref vdd vss vdd_aux vss_aux vdd_source\n.ends\n"
+    text = model_bench.settle_deck((ROOT / "benches" / "high" / "settle.sp").read_text(), "/run/header.spice",
+                                   "/run/cells.spice", core, HIGH)
+    assert "spice/buffer_core_high.spice" not in text
+
+    # the lower channel's settle deck is not the upper one's
     with pytest.raises(BenchError, match="lacks"):
-        model_bench.expand_template(text.replace(".include $SIGNOFF_NETLIST\n", ""), "h", "n")
+        model_bench.settle_deck((ROOT / "benches" / "settle.sp").read_text(), "h", "n", LEAVES, HIGH)
+
+
+@pytest.mark.parametrize("frame", [LOW, HIGH])
+@pytest.mark.parametrize("deck", ["open_loop.sp", "closed_loop.sp"])
+def test_block_decks_expand(frame, deck):
+    text = (frame.decks / deck).read_text()
+    expanded = model_bench.expand_template(text, "/run/header.spice", "/run/cells.spice", EXTRACTED, frame)
+    assert "$SIGNOFF" not in expanded and "set num_threads=1" in expanded
+    assert f".include {ROOT / frame.fixture}\n" in expanded
+    assert f" {frame.core}\n" in expanded
+    with pytest.raises(BenchError, match="lacks"):
+        model_bench.expand_template(text.replace(".include $SIGNOFF_NETLIST\n", ""), "h", "n", "", frame)
+
+
+@pytest.mark.parametrize("frame", [LOW, HIGH])
+def test_block_decks_write_the_columns_of_their_frame(frame):
+    text = (frame.decks / "open_loop.sp").read_text() + (frame.decks / "closed_loop.sp").read_text()
+    written = " ".join(line for line in text.splitlines() if line.startswith(("wrdata", "meas")))
+    for column in (frame.out, frame.dac, frame.miller, frame.mirror, frame.pull_up, frame.pull_down, frame.sink):
+        assert column in written
+    other = HIGH if frame is LOW else LOW
+    for column in (other.out, other.sink, other.mirror):
+        assert column not in written
+
+    # the frame's pull-up trips on a rising error, in either channel
+    assert f"meas dc up_rough when {frame.pull_up}=1u rise=1" in text
+    assert f"wrdata model_step_up.txt {frame.dac} {frame.out} {frame.pull_up}" in text
 
 
 def fake_ngspice(folder, script):
@@ -504,6 +669,14 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(BenchError, match="not installed"):
         model_bench.simulate(tmp_path, "deck", "title\n.end\n", ())
+
+
+def test_bench_of_an_unknown_polarity_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py"), "--polarity", "middle"],
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "middle" in result.stderr
 
 
 def test_bench_without_signoff_prints_no_figure(tmp_path):

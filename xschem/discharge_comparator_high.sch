@@ -1,0 +1,205 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {discharge_comparator_high: pull-down driver with lock, narrow dead band, Miller hold} 20 -760 0 0 0.3 0.3 {}
+T {copy 8.2u/4u of the 15u/4u load diode, k = 0.55, 2.7 uA at rest} 240 -690 0 0 0.2 0.2 {}
+T {lock: opens the copy while up_gate is low} 240 -480 0 0 0.2 0.2 {}
+T {reference 12 units, 3.0 uA: dI = 10% of kI/2} 240 -240 0 0 0.2 0.2 {}
+T {diode on down_gate: the driver's current follows the copy's excess} 560 -240 0 0 0.2 0.2 {}
+T {proportionally, because an integrating node and a lumped load relay-oscillate} 560 -215 0 0 0.2 0.2 {}
+T {40u/1.2u over 170 ohm: the fall's driver, 1.1 mA peak at tt} 900 -480 0 0 0.2 0.2 {}
+T {down_gate wire load estimate} 1160 -480 0 0 0.2 0.2 {}
+C {iopin.sym} 40 -700 2 0 {name=p1 lab=vdd}
+C {iopin.sym} 40 -670 2 0 {name=p2 lab=vss}
+C {iopin.sym} 40 -640 2 0 {name=p3 lab=vss_aux}
+C {iopin.sym} 40 -610 2 0 {name=p4 lab=mirror}
+C {iopin.sym} 40 -580 2 0 {name=p5 lab=nbias}
+C {iopin.sym} 40 -550 2 0 {name=p6 lab=out}
+C {iopin.sym} 40 -520 2 0 {name=p7 lab=down_gate}
+C {iopin.sym} 40 -490 2 0 {name=p8 lab=up_gate}
+C {iopin.sym} 40 -460 2 0 {name=p9 lab=miller}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -620 0 0 {name=Mcopy
+l=4u
+w=8.2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -650 3 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 -620 0 0 {name=l2 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 300 -590 1 0 {name=l3 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 300 -620 2 0 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -400 0 0 {name=Mlock
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -430 3 0 {name=l5 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 260 -400 0 0 {name=l6 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 300 -370 1 0 {name=l7 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 300 -400 2 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -160 0 0 {name=Mreference
+l=8u
+w=24u
+ng=12
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -190 3 0 {name=l9 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 260 -160 0 0 {name=l10 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 300 -130 1 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 -160 2 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -160 0 0 {name=Mgate_diode
+l=10u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -190 3 0 {name=l13 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 580 -160 0 0 {name=l14 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 620 -130 1 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -160 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 -400 0 0 {name=Mpull
+l=1.2u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 960 -430 3 0 {name=l17 sig_type=std_logic lab=out}
+C {lab_pin.sym} 920 -400 0 0 {name=l18 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 960 -370 1 0 {name=l19 sig_type=std_logic lab=degenerated}
+C {lab_pin.sym} 960 -400 2 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 960 -200 0 0 {name=Rdegenerate
+w=4u
+l=2.6u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 960 -230 3 0 {name=l21 sig_type=std_logic lab=degenerated}
+C {lab_pin.sym} 960 -170 1 0 {name=l22 sig_type=std_logic lab=vss_aux}
+C {sg13g2_pr/cap_cpara.sym} 1180 -400 0 0 {name=Cgate
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -430 3 0 {name=l23 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 1180 -370 1 0 {name=l24 sig_type=std_logic lab=vss}
+T {Miller hold: while the pull-down conducts, a follower} 1400 -760 0 0 0.25 0.25 {}
+T {holds miller at M10p's rest gate voltage} 1400 -735 0 0 0.25 0.25 {}
+T {enable 14u/1u on down_gate, on until the fall's last mV} 1400 -690 0 0 0.2 0.2 {}
+T {limit 60u/1u on nbias keeps the hold's tail} 1400 -470 0 0 0.2 0.2 {}
+T {and the supply charge bounded at the fast corners} 1400 -445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -560 0 0 {name=Menable
+l=1u
+w=14u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1440 -590 3 0 {name=l25 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1400 -560 0 0 {name=l26 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 1440 -530 1 0 {name=l27 sig_type=std_logic lab=limit}
+C {lab_pin.sym} 1440 -560 2 0 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -360 0 0 {name=Mlimit
+l=1u
+w=60u
+ng=6
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1440 -390 3 0 {name=l29 sig_type=std_logic lab=limit}
+C {lab_pin.sym} 1400 -360 0 0 {name=l30 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1440 -330 1 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 -360 2 0 {name=l32 sig_type=std_logic lab=vss}
+T {replica of M10p, fed by 3 units (0.75 uA)} 1700 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -560 0 0 {name=Mrest
+l=0.5u
+w=7u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1740 -590 3 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 -560 0 0 {name=l34 sig_type=std_logic lab=rest}
+C {lab_pin.sym} 1740 -530 1 0 {name=l35 sig_type=std_logic lab=rest}
+C {lab_pin.sym} 1740 -560 2 0 {name=l36 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -360 0 0 {name=Mrest_sink
+l=8u
+w=6u
+ng=3
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1740 -390 3 0 {name=l37 sig_type=std_logic lab=rest}
+C {lab_pin.sym} 1700 -360 0 0 {name=l38 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1740 -330 1 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 -360 2 0 {name=l40 sig_type=std_logic lab=vss}
+T {load of the hold, 40u/2u: saturated with miller near vdd - 0.6 V} 2000 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -560 0 0 {name=Mhold_diode
+l=2u
+w=40u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 -590 3 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 -560 0 0 {name=l42 sig_type=std_logic lab=side}
+C {lab_pin.sym} 2040 -530 1 0 {name=l43 sig_type=std_logic lab=side}
+C {lab_pin.sym} 2040 -560 2 0 {name=l44 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -560 0 0 {name=Mhold_source
+l=2u
+w=40u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2280 -590 3 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2240 -560 0 0 {name=l46 sig_type=std_logic lab=side}
+C {lab_pin.sym} 2280 -530 1 0 {name=l47 sig_type=std_logic lab=miller}
+C {lab_pin.sym} 2280 -560 2 0 {name=l48 sig_type=std_logic lab=vdd}
+T {input pair of the hold, 10u/1u} 2000 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -360 0 0 {name=Mhold_rest
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 -390 3 0 {name=l49 sig_type=std_logic lab=side}
+C {lab_pin.sym} 2000 -360 0 0 {name=l50 sig_type=std_logic lab=rest}
+C {lab_pin.sym} 2040 -330 1 0 {name=l51 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2040 -360 2 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 -360 0 0 {name=Mhold_miller
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2280 -390 3 0 {name=l53 sig_type=std_logic lab=miller}
+C {lab_pin.sym} 2240 -360 0 0 {name=l54 sig_type=std_logic lab=miller}
+C {lab_pin.sym} 2280 -330 1 0 {name=l55 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2280 -360 2 0 {name=l56 sig_type=std_logic lab=vss}

@@ -132,3 +132,71 @@ The slowest corner is ss_hot. There the pull-up peaks at only 0.55 mA and stays 
 ### The model
 
 The records too long for the transistors (256 gray levels) run on a Python model of the channel in `model/`, which the model bench builds at each corner from block simulations of the extracted core: the first stage's tail current and gm1, both drivers and the Miller hold against the error, M10 and M9 against stage1 and out, the comparators' delays, Cc, Rz and the node capacitances, the systematic offset and the noise density. In the sign-off run the model's rise is within 1.22% of the transistors' at every corner and its fall within 2.72%, and the worst far-end error at the end of a line over the 256 levels is 0.042 mV (ff_hot) with the static offset taken out. ss_hot leaves the model the least margin, because its far end overshoots by 2.35 mV after the rise, close to the 2.6 mV band.
+
+# column_buffer_high
+
+column_buffer_high is the upper-half channel of the same source driver. It takes a gray level from vdd - 1.5 V to vdd - 0.2 V (1.8 to 3.1 V at 3.3 V) and drives it into the same column with the same settling, accuracy and rest-current limits as column_buffer_low. It is the lower channel mirrored about the supply midpoint, with an NMOS input pair, a PMOS output device (M10p) that sources hard, and an NMOS bias source (M9n) that sinks only 18.8 uA, so its slow edge is the fall. The discharge comparator has the narrow dead band and the Miller hold, and its pull-down is driven in proportion to the error. Every figure in this section is from the schematic (the five upper leaves with estimated wire loads), because buffer_core_high is not drawn yet.
+
+## Pins
+
+| column_buffer_high | buffer_core_high | direction | what it is |
+|---|---|---|---|
+| in | inp | input | gray level from the DAC, vdd - 1.5 V to vdd - 0.2 V |
+| (tied to out) | inn | input | inverting input of the amplifier |
+| out | out | output | near end of the column, fed back to inn |
+| iref | iref | bias | reference current, 1 uA driven into the pin from vdd by an external source |
+| vdd | vdd | supply | 3.0 to 3.6 V |
+| vss | vss | ground | ground and substrate |
+| (on vdd) | vdd_aux | supply | source of the auxiliary pull-up |
+| (on vss) | vss_aux | ground | return of the auxiliary pull-down |
+| (on vdd) | vdd_source | supply | source of the output device M10p |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply vdd | 3.0 to 3.6 V, 3.3 V typical |
+| temperature | -20 to 85 C |
+| reference | 1 uA source from vdd into iref with 10 Mohm from vdd to iref |
+| input | vdd - 1.5 V to vdd - 0.2 V through the DAC's 20 kohm source resistance, 10 ns edges (1.5 to 2.8 V at 3.0 V, 2.1 to 3.4 V at 3.6 V) |
+| load | the column as for column_buffer_low, or a lumped 100 pF to 680 pF (ramp_tracking) |
+| line rate | 97.8 kHz |
+
+The corners are those of column_buffer_low.
+
+## Results
+
+Every figure below is from the sign-off run `signoff run signoff/column_buffer_high.toml` of this revision, on the schematic of buffer_core_high (the five netlisted upper leaves with their estimated wire loads) or, for the three model rows, on the model built from it. Levels are referred to vdd at each corner. The worst figure is taken over the five corners unless one corner is named in the row's limits.
+
+| row | what | limit | worst | corner | view |
+|---|---|---|---|---|---|
+| settling_rise | far end within 2.6 mV after a vdd - 1.5 V to vdd - 0.2 V step | at most 5 us | 3.29 us | ss_hot | schematic |
+| settling_fall | the same after a vdd - 0.2 V to vdd - 1.5 V step | at most 5 us | 3.91 us | ss_hot | schematic |
+| quiescent_current | whole channel at rest, input at vdd - 0.85 V | at most 40 uA | 36.4 uA | tt | schematic |
+| aux_static_current | auxiliary driver current at rest | at most 1 uA | 0.0019 uA | ff_hot, 30 samples | schematic |
+| offset_systematic | largest out - in over the range, no mismatch | at most 2 mV | 1.53 mV | ss_hot | schematic |
+| offset_sigma | sigma of out - in at vdd - 0.85 V, untrimmed | at most 1.7 mV | 0.64 mV | tt, 40 samples | schematic |
+| phase_margin_lumped | loop phase margin into 100 pF | at least 45 deg | 51.5 deg | ff_cold | schematic |
+| phase_margin_ladder | loop phase margin into the column | at least 45 deg | 72.1 deg | ff_hot | schematic |
+| gray_level_error | model, 256 gray levels at 97.8 kHz | at most 2.5 mV | 0.011 mV | ff_hot | model |
+| function_typical | worst line error after a supply ramp, 16 lines | at most 2.5 mV | 0.017 mV | tt | schematic |
+| function | the same at every corner | at most 2.5 mV | 0.026 mV | ss_hot | schematic |
+| model_agreement | model against transistors, rise time | at most 15% | 49.7%, missed | ff_hot | model against schematic |
+| settling_rise_fast (stretch) | rise settling | at most 2.5 us | 2.84 us, missed | tt | schematic |
+| settling_fall_fast (stretch) | fall settling, the slow edge | at most 2.5 us | 2.85 us, missed | tt | schematic |
+| output_noise (stretch) | far-end noise, 1 Hz to 1 MHz | at most 200 uV | 24.3 uV | ff_hot | schematic |
+| settling aims (budget) | rise and fall at tt, and at every corner | at most 3.0 us, 4.0 us | 2.85 us, 3.91 us | tt, ss_hot | schematic |
+| stage1_fall_peak (budget) | stage1 below rest after the pull-down trips | at most 150 mV | 5.8 mV | ss_hot | schematic |
+| m10_fall_charge (budget) | charge through M10p above rest on a fall | at most 0.2 nC | 0.0018 nC | ss_hot | schematic |
+| supply_fall_charge (budget) | charge returned to vss and vss_aux on a fall over 680 pF times the step | at most 1.4 | 1.03 | ff_cold | schematic |
+| cross_conduction (budget) | charge through the opposite driver over a line's 680 pF times its step | at most 1% | 0.16% | ff_hot | schematic |
+| inn_headroom (budget) | Vds of the inn device with the input at vdd - 0.2 V | at least 0.15 V | 0.27 V | ss_cold | schematic |
+| hold_phase_margin (budget) | Miller hold's loop margin while it is enabled | at least 45 deg | 86.0 deg | ff_cold | schematic |
+| ramp_tracking (budget) | out - in peak-to-peak on a 100 kHz triangle into 100 pF, 680 pF and the column | at most 2.6 mV | 2.34 mV | ss_hot | schematic |
+| model_fall_agreement (budget) | model against transistors, fall time | at most 15% | 12.4% | ss_hot | model against schematic |
+
+Every row is met except model_agreement, where the model's rise at ff_hot leaves the 2.6 mV band after an overshoot that the transistors trim (the pending list gives the reason), and the stretch rows, which gate nothing. The channel's figures will move when the core is drawn, because the estimated wire loads then give way to the extracted ones.
+
+## How it differs from column_buffer_low
+
+The rise is M10p's. The first stage can pull stage1 down only at its tail current over Cc, so the tail is 40 units (10 uA) against the lower channel's 30, and the rise settles in 2.84 us at tt. The fall is the slow edge. The pull-down trips 10.1 mV below the input at tt (sigma 1.28 mV, `make trips`, schematic), and its gate node carries a diode, so its current follows the error in proportion instead of integrating it. That keeps the driver's own loop stable into a lumped load as well as into the column (ramp_tracking, 2.34 mV at worst). While the pull-down conducts, the Miller hold holds miller at the rest gate voltage of M10p, and stage1 moves by at most 5.8 mV below rest after the trip. The fall settles in 2.85 us at tt and 3.91 us at ss_hot, where the far end's last undershoot sits close to the 2.6 mV band.
