@@ -9,6 +9,7 @@ T {copy 7.5u/4u of the 15u/4u load diode, k = 0.5, 2.5 uA at rest} 240 -650 0 0 
 T {pulls up_gate high at rest} 240 -625 0 0 0.2 0.2 {}
 T {lock: opens the reference while down_gate is high} 240 -420 0 0 0.2 0.2 {}
 T {own well, bulk on source} 240 -395 0 0 0.2 0.2 {}
+T {4u/0.5u: a short switch that carries only the 2 uA reference} 240 -370 0 0 0.2 0.2 {}
 T {reference 8 units, 2.0 uA: the copy must fall by 20% to trip} 240 -180 0 0 0.2 0.2 {}
 T {so a pull-down undershoot never reaches the pull-up} 240 -155 0 0 0.2 0.2 {}
 T {1 kohm source degeneration damps the driver loop} 640 -660 0 0 0.2 0.2 {}

@@ -7,9 +7,11 @@ E {}
 T {discharge_comparator_high: pull-down driver with lock, narrow dead band, Miller hold} 20 -760 0 0 0.3 0.3 {}
 T {copy 8.2u/4u of the 15u/4u load diode, k = 0.55, 2.7 uA at rest} 240 -690 0 0 0.2 0.2 {}
 T {lock: opens the copy while up_gate is low} 240 -480 0 0 0.2 0.2 {}
+T {2u/0.5u: carries only the copy's few uA, bulk on the substrate} 240 -455 0 0 0.2 0.2 {}
 T {reference 12 units, 3.0 uA: dI = 10% of kI/2} 240 -240 0 0 0.2 0.2 {}
 T {diode on down_gate: the driver's current follows the copy's excess} 560 -240 0 0 0.2 0.2 {}
 T {proportionally, because an integrating node and a lumped load relay-oscillate} 560 -215 0 0 0.2 0.2 {}
+T {0.5u/10u: weak, so the excess of a few uA lifts down_gate to 1.5 to 1.7 V} 560 -190 0 0 0.2 0.2 {}
 T {40u/1.2u over 170 ohm: the fall's driver, 1.1 mA peak at tt} 900 -480 0 0 0.2 0.2 {}
 T {down_gate wire load estimate} 1160 -480 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -700 2 0 {name=p1 lab=vdd}
@@ -129,6 +131,8 @@ C {lab_pin.sym} 1400 -360 0 0 {name=l30 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1440 -330 1 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 -360 2 0 {name=l32 sig_type=std_logic lab=vss}
 T {replica of M10p, fed by 3 units (0.75 uA)} 1700 -690 0 0 0.2 0.2 {}
+T {7u/0.5u: 1.4 times M10p's rest density, so M10p leaves the hold a little strong} 1700 -665 0 0 0.2 0.2 {}
+T {4u to 9u were tried against the tt and ss_hot falls} 1700 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -560 0 0 {name=Mrest
 l=0.5u
 w=7u

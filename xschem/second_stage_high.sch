@@ -7,7 +7,7 @@ E {}
 T {second_stage_high: PMOS common source with Miller compensation} 20 -760 0 0 0.3 0.3 {}
 T {M10p: 240u/0.5u, saturated at vdd - 0.2 V, sources the rise} 300 -690 0 0 0.2 0.2 {}
 T {own source pin, bulk on vdd} 300 -665 0 0 0.2 0.2 {}
-T {M9n: 75 units of 2u/8u, 18.8 uA, the only sink at rest} 300 -150 0 0 0.2 0.2 {}
+T {M9n: 75 units of 2u/8u, 19.3 uA at tt, the only sink at rest} 300 -150 0 0 0.2 0.2 {}
 T {Rz: two 0.5u by 45u rppd, about 46 kohm, zero on the output pole} 640 -480 0 0 0.2 0.2 {}
 T {Cc: four 27.5u squares of cap_cmim, 4.6 pF} 900 -480 0 0 0.2 0.2 {}
 T {stage1 and out wire load estimates} 1200 -480 0 0 0.2 0.2 {}

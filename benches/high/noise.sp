@@ -7,9 +7,9 @@ vdac dac 0 dc {vdd - 0.85} ac 1
 xdut in out iref vdd vss column_buffer_high
 xload out far ladder
 
-* lone rppd of Rz's size, to check that the kit's poly resistor is noisy
-xresistor resistor 0 0 rppd w=0.5u l=100u m=1 b=0
-xresistor_dc probe 0 0 rppd w=0.5u l=100u m=1 b=0
+* lone rppd of Rz's size (two 0.5u by 45u in series), to check that the kit's poly resistor is noisy
+xresistor resistor 0 0 rppd w=0.5u l=90u m=1 b=0
+xresistor_dc probe 0 0 rppd w=0.5u l=90u m=1 b=0
 iprobe 0 probe 1u
 rideal ideal 0 50k
 

@@ -30,7 +30,7 @@ Both drivers carry an rppd in their source (500 ohm under the pull-up, 1 kohm un
 
 ## Upper-half channel
 
-column_buffer_high is the same amplifier with every device type and both rails swapped, but each device is sized from its own current and headroom. An NMOS input pair (80u/4u, tail of 40 units, 10 uA) with a PMOS mirror load (15u/4u) drives a PMOS common-source output (M10p, 240u/0.5u, source on its own pin vdd_source) whose pull-down is an NMOS source of 75 units (M9n, 18.8 uA). The output sources hard and sinks only its bias current, so the fall is the slow edge. Every NMOS source is built of 2u/8u units at 0.25 uA. The load is about six times the W/L of the lower channel's NMOS load, because a literal mirror would leave the inn device with a negative Vds at the top of the range, and the inn device keeps at least 0.27 V there at every corner (inn_headroom, schematic).
+column_buffer_high is the same amplifier with every device type and both rails swapped, but each device is sized from its own current and headroom. An NMOS input pair (80u/4u, tail of 40 units, 10 uA) with a PMOS mirror load (15u/4u) drives a PMOS common-source output (M10p, 240u/0.5u, source on its own pin vdd_source) whose pull-down is an NMOS source of 75 units (M9n, 19.3 uA at tt in the quiescent bench). The output sources hard and sinks only its bias current, so the fall is the slow edge. Every NMOS source is built of 2u/8u units at 0.25 uA. The load is about six times the W/L of the lower channel's NMOS load, because a literal mirror would leave the inn device with a negative Vds at the top of the range, and the inn device keeps at least 0.27 V there at every corner (inn_headroom, schematic).
 
 Both comparators watch the inn branch through PMOS copies on the gate of the load diode. The discharge comparator sets its copy (k = 0.55) against an NMOS reference of 12 units, k(I/2 + dI) with dI of 10%, so it trips 10.1 mV below the input at tt (mean of 40 samples, `make trips`, schematic). Its gate node carries an NMOS diode, which makes the pull-down's current (40u/1.2u over 170 ohm) proportional to the copy's excess. The lower channel's integrating node would relay-oscillate into a lumped load here (the failure note "An integrating pull-down gate oscillates into a lumped load"). The discharge comparator also holds the Miller hold: an NMOS enable of 14u/1u on down_gate, in series with a 60u/1u current limit on nbias, feeds a follower that holds miller at the gate voltage of a 7u/0.5u replica of M10p while the pull-down conducts. The charge comparator sets a 7.5u/4u copy against 8 units, so its pull-up (5u/0.45u over 1 kohm) trips only after the copy falls by 20%, and a pull-down undershoot never reaches it. Each driver is locked off while the other conducts.
 
@@ -67,7 +67,7 @@ The five leaf cells of each channel are xschem schematics in `xschem/`, netliste
 | column_buffer_low | in out iref vdd vss | buffer_core with inn tied to out and vdd_aux, vss_aux and vss_sink on vdd and vss |
 | bias_mirror_high | vss iref nbias | NMOS diode (5 unit fingers of 2u/8u) on the reference, rppd to the bias line |
 | input_pair_high | vdd vss inp inn nbias mirror stage1 | tail (40 units, 10 uA), 80u/4u NMOS pair, 15u/4u PMOS mirror load |
-| second_stage_high | vdd vss vdd_source stage1 nbias out miller | M10p 240u/0.5u with its source on vdd_source, M9n (75 units, 18.8 uA), Rz two 0.5u by 45u rppd, Cc four 27.5u squares of cap_cmim (4.6 pF) |
+| second_stage_high | vdd vss vdd_source stage1 nbias out miller | M10p 240u/0.5u with its source on vdd_source, M9n (75 units, 19.3 uA at tt), Rz two 0.5u by 45u rppd, Cc four 27.5u squares of cap_cmim (4.6 pF) |
 | charge_comparator_high | vdd vss vdd_aux mirror nbias out up_gate down_gate | copy 7.5u/4u (k = 0.5) against a reference of 8 units (dI = 20% of kI/2), lock-out PMOS, 5u pull-up over 1 kohm |
 | discharge_comparator_high | vdd vss vss_aux mirror nbias out down_gate up_gate miller | copy 8.2u/4u (k = 0.55) against a reference of 12 units (dI = 10% of kI/2), lock-out NMOS, diode on down_gate, 40u/1.2u pull-down over 170 ohm, Miller hold |
 | buffer_core_high | inp inn out iref vdd vss vdd_aux vss_aux vdd_source | the five upper leaves wired, the block that will be drawn |

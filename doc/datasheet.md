@@ -135,7 +135,7 @@ The records too long for the transistors (256 gray levels) run on a Python model
 
 # column_buffer_high
 
-column_buffer_high is the upper-half channel of the same source driver. It takes a gray level from vdd - 1.5 V to vdd - 0.2 V (1.8 to 3.1 V at 3.3 V) and drives it into the same column with the same settling, accuracy and rest-current limits as column_buffer_low. It is the lower channel mirrored about the supply midpoint, with an NMOS input pair, a PMOS output device (M10p) that sources hard, and an NMOS bias source (M9n) that sinks only 18.8 uA, so its slow edge is the fall. The discharge comparator has the narrow dead band and the Miller hold, and its pull-down is driven in proportion to the error. Every figure in this section is from the schematic (the five upper leaves with estimated wire loads), because buffer_core_high is not drawn yet.
+column_buffer_high is the upper-half channel of the same source driver. It takes a gray level from vdd - 1.5 V to vdd - 0.2 V (1.8 to 3.1 V at 3.3 V) and drives it into the same column with the same settling, accuracy and rest-current limits as column_buffer_low. It is the lower channel mirrored about the supply midpoint, with an NMOS input pair, a PMOS output device (M10p) that sources hard, and an NMOS bias source (M9n) that sinks only its 19.3 uA (quiescent bench, tt, schematic), so its slow edge is the fall. The discharge comparator has the narrow dead band and the Miller hold, and its pull-down is driven in proportion to the error. Every figure in this section is from the schematic (the five upper leaves with estimated wire loads), because buffer_core_high is not drawn yet.
 
 ## Pins
 
@@ -199,4 +199,4 @@ Every row is met except model_agreement, where the model's rise at ff_hot leaves
 
 ## How it differs from column_buffer_low
 
-The rise is M10p's. The first stage can pull stage1 down only at its tail current over Cc, so the tail is 40 units (10 uA) against the lower channel's 30, and the rise settles in 2.84 us at tt. The fall is the slow edge. The pull-down trips 10.1 mV below the input at tt (sigma 1.28 mV, `make trips`, schematic), and its gate node carries a diode, so its current follows the error in proportion instead of integrating it. That keeps the driver's own loop stable into a lumped load as well as into the column (ramp_tracking, 2.34 mV at worst). While the pull-down conducts, the Miller hold holds miller at the rest gate voltage of M10p, and stage1 moves by at most 5.8 mV below rest after the trip. The fall settles in 2.85 us at tt and 3.91 us at ss_hot, where the far end's last undershoot sits close to the 2.6 mV band.
+The rise is M10p's. The first stage can pull stage1 down only at its tail current over Cc, so the tail is 40 units (10 uA) against the lower channel's 30, and the rise settles in 2.84 us at tt (sign-off run, schematic). The fall is the slow edge. The pull-down trips 10.1 mV below the input at tt (sigma 1.28 mV, `make trips`, schematic), and its gate node carries a diode, so its current follows the error in proportion instead of integrating it. That keeps the driver's own loop stable into a lumped load as well as into the column (ramp_tracking, 2.34 mV at worst). While the pull-down conducts, the Miller hold holds miller at the rest gate voltage of M10p, and stage1 moves by at most 5.8 mV below rest after the trip. The fall settles in 2.85 us at tt and 3.91 us at ss_hot, where the far end's last undershoot sits close to the 2.6 mV band.
