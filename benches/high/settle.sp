@@ -78,5 +78,25 @@ let opposite_rise_pc = abs(down_on_rise)*1e12
 let opposite_fall_pc = abs(up_on_fall)*1e12
 echo "opposite_rise_pc = $&opposite_rise_pc"
 echo "opposite_fall_pc = $&opposite_fall_pc"
+
+* far end past the final level after each edge, zero when it never passes
+let rise_over = v(far) - high
+let fall_under = low - v(far)
+meas tran rise_over_max max rise_over from=25.01u to=50u
+meas tran fall_under_max max fall_under from=50.01u to=75u
+let far_rise_excursion_mv = 1e3*rise_over_max*(rise_over_max gt 0)
+let far_fall_excursion_mv = 1e3*fall_under_max*(fall_under_max gt 0)
+echo "far_rise_excursion_mv = $&far_rise_excursion_mv"
+echo "far_fall_excursion_mv = $&far_fall_excursion_mv"
+
+* peak of the opposite driver on each edge, either sign
+let down_magnitude = abs(vpull_down#branch)
+let up_magnitude = abs(vpull_up#branch)
+meas tran down_rise_peak max down_magnitude from=25u to=50u
+meas tran up_fall_peak max up_magnitude from=50u to=75u
+let opposite_rise_ua = down_rise_peak*1e6
+let opposite_fall_ua = up_fall_peak*1e6
+echo "opposite_rise_ua = $&opposite_rise_ua"
+echo "opposite_fall_ua = $&opposite_fall_ua"
 .endc
 .end
