@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {discharge_comparator_high: pull-down driver with lock, narrow dead band, Miller hold} 20 -760 0 0 0.3 0.3 {}
-T {copy 8.2u/4u of the 15u/4u load diode, k = 0.55, 2.7 uA at rest} 240 -690 0 0 0.2 0.2 {}
+T {copy 7.65u/4u of the 15u/4u load diode, k = 0.51, 2.55 uA at rest} 240 -690 0 0 0.2 0.2 {}
 T {lock: opens the copy while up_gate is low} 240 -480 0 0 0.2 0.2 {}
 T {2u/0.5u: carries only the copy's few uA, bulk on the substrate} 240 -455 0 0 0.2 0.2 {}
-T {reference 12 units, 3.0 uA: dI = 10% of kI/2} 240 -240 0 0 0.2 0.2 {}
+T {reference 11 units, 2.75 uA: dI = 8% of kI/2, trip 7.9 mV at tt, 5.5 sigma} 240 -240 0 0 0.2 0.2 {}
+T {the fall's hold lets go with the pull-down, so a trip nearer zero ends it nearer the level} 240 -215 0 0 0.2 0.2 {}
 T {diode on down_gate: the driver's current follows the copy's excess} 560 -240 0 0 0.2 0.2 {}
 T {proportionally, because an integrating node and a lumped load relay-oscillate} 560 -215 0 0 0.2 0.2 {}
 T {0.5u/10u: weak, so the excess of a few uA lifts down_gate to 1.5 to 1.7 V} 560 -190 0 0 0.2 0.2 {}
@@ -25,7 +26,7 @@ C {iopin.sym} 40 -490 2 0 {name=p8 lab=up_gate}
 C {iopin.sym} 40 -460 2 0 {name=p9 lab=miller}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 -620 0 0 {name=Mcopy
 l=4u
-w=8.2u
+w=7.65u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -49,8 +50,8 @@ C {lab_pin.sym} 300 -370 1 0 {name=l7 sig_type=std_logic lab=down_gate}
 C {lab_pin.sym} 300 -400 2 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -160 0 0 {name=Mreference
 l=8u
-w=24u
-ng=12
+w=22u
+ng=11
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -101,9 +102,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1180 -430 3 0 {name=l23 sig_type=std_logic lab=down_gate}
 C {lab_pin.sym} 1180 -370 1 0 {name=l24 sig_type=std_logic lab=vss}
-T {Miller hold: while the pull-down conducts, a follower} 1400 -760 0 0 0.25 0.25 {}
-T {holds miller at M10p's rest gate voltage} 1400 -735 0 0 0.25 0.25 {}
-T {enable 14u/1u on down_gate, on until the fall's last mV} 1400 -690 0 0 0.2 0.2 {}
+T {Miller hold: while either driver conducts, a follower} 1400 -760 0 0 0.25 0.25 {}
+T {holds miller near M10p's rest gate voltage} 1400 -735 0 0 0.25 0.25 {}
+T {enable 14u/1u on down_gate: the fall's hold lets go with the pull-down} 1400 -690 0 0 0.2 0.2 {}
 T {limit 60u/1u on nbias keeps the hold's tail} 1400 -470 0 0 0.2 0.2 {}
 T {and the supply charge bounded at the fast corners} 1400 -445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -560 0 0 {name=Menable
@@ -182,7 +183,7 @@ C {lab_pin.sym} 2280 -590 3 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2240 -560 0 0 {name=l46 sig_type=std_logic lab=side}
 C {lab_pin.sym} 2280 -530 1 0 {name=l47 sig_type=std_logic lab=miller}
 C {lab_pin.sym} 2280 -560 2 0 {name=l48 sig_type=std_logic lab=vdd}
-T {input pair of the hold, 10u/1u} 2000 -470 0 0 0.2 0.2 {}
+T {input pair of the fall's hold, 10u/1u} 2000 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -360 0 0 {name=Mhold_rest
 l=1u
 w=10u
@@ -207,3 +208,157 @@ C {lab_pin.sym} 2280 -390 3 0 {name=l53 sig_type=std_logic lab=miller}
 C {lab_pin.sym} 2240 -360 0 0 {name=l54 sig_type=std_logic lab=miller}
 C {lab_pin.sym} 2280 -330 1 0 {name=l55 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2280 -360 2 0 {name=l56 sig_type=std_logic lab=vss}
+T {Rise enable: set by a full-scale pull-up, kept until the pull-up lets go} 1400 -300 0 0 0.25 0.25 {}
+T {a ramp that trips the pull-up never sets it, because a held miller would then keep the pull-up on} 1400 -270 0 0 0.2 0.2 {}
+T {set: high only while up_gate is below about 0.8 V} 1400 -230 0 0 0.2 0.2 {}
+T {a full-scale rise takes up_gate to 0.36 to 0.51 V, a 680 pF ramp to 1.7 V or more} 1400 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -140 0 0 {name=Mset_load
+l=10u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1440 -170 3 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 -140 0 0 {name=l58 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 1440 -110 1 0 {name=l59 sig_type=std_logic lab=set}
+C {lab_pin.sym} 1440 -140 2 0 {name=l60 sig_type=std_logic lab=vdd}
+T {0.5u/10u: a few uA at most} 1480 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 0 0 0 {name=Mset_detect
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1440 -30 3 0 {name=l61 sig_type=std_logic lab=set}
+C {lab_pin.sym} 1400 0 0 0 {name=l62 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 1440 30 1 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 0 2 0 {name=l64 sig_type=std_logic lab=vss}
+T {1u/1u: outruns the load above up_gate = 0.8 V} 1480 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -140 0 0 {name=Mset
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1740 -170 3 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 -140 0 0 {name=l66 sig_type=std_logic lab=set}
+C {lab_pin.sym} 1740 -110 1 0 {name=l67 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1740 -140 2 0 {name=l68 sig_type=std_logic lab=vss}
+T {0.5u/4u follower: a few uA into the sense diode} 1780 -150 0 0 0.2 0.2 {}
+T {keep: the pull-up's copy reaches the sense diode only while the hold runs (side low)} 2000 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -140 0 0 {name=Msense
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 -170 3 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 -140 0 0 {name=l70 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 2040 -110 1 0 {name=l71 sig_type=std_logic lab=kept}
+C {lab_pin.sym} 2040 -140 2 0 {name=l72 sig_type=std_logic lab=vdd}
+T {1u/4u: under 1 uA once up_gate is within 1 V of vdd, where the tail leaves its limit} 2080 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 0 0 0 {name=Mkeep
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 -30 3 0 {name=l73 sig_type=std_logic lab=kept}
+C {lab_pin.sym} 2000 0 0 0 {name=l74 sig_type=std_logic lab=side}
+C {lab_pin.sym} 2040 30 1 0 {name=l75 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2040 0 2 0 {name=l76 sig_type=std_logic lab=vdd}
+T {8u/1u: side sits only 0.8 V below vdd, so a wide switch} 2080 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 -140 0 0 {name=Msense_diode
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 -170 3 0 {name=l77 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2400 -140 0 0 {name=l78 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2440 -110 1 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2440 -140 2 0 {name=l80 sig_type=std_logic lab=vss}
+T {1u/1u diode: the sense node has a path to vss at rest} 2480 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 0 0 0 {name=Menable_up
+l=1u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 -30 3 0 {name=l81 sig_type=std_logic lab=tail_up}
+C {lab_pin.sym} 2400 0 0 0 {name=l82 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2440 30 1 0 {name=l83 sig_type=std_logic lab=limit}
+C {lab_pin.sym} 2440 0 2 0 {name=l84 sig_type=std_logic lab=vss}
+T {40u/1u over the shared limit: 40 times the sense current, so the tail stays on its} 2480 -10 0 0 0.2 0.2 {}
+T {35 to 40 uA (I plus Cc dVout/dt) until the sense current is below 1 uA} 2480 10 0 0 0.2 0.2 {}
+T {input pair of the rise's hold, on the shared mirror} 2820 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 -140 0 0 {name=Mhold_rest_up
+l=1u
+w=14u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2860 -170 3 0 {name=l85 sig_type=std_logic lab=side}
+C {lab_pin.sym} 2820 -140 0 0 {name=l86 sig_type=std_logic lab=rest}
+C {lab_pin.sym} 2860 -110 1 0 {name=l87 sig_type=std_logic lab=tail_up}
+C {lab_pin.sym} 2860 -140 2 0 {name=l88 sig_type=std_logic lab=vss}
+T {14u against 10u: holds miller 28 to 31 mV above the replica,} 2900 -150 0 0 0.2 0.2 {}
+T {about 15 mV above M10p's rest gate voltage with out at vdd - 0.2 V,} 2900 -130 0 0 0.2 0.2 {}
+T {so miller stands near rest when the near end arrives} 2900 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 0 0 0 {name=Mhold_miller_up
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2860 -30 3 0 {name=l89 sig_type=std_logic lab=miller}
+C {lab_pin.sym} 2820 0 0 0 {name=l90 sig_type=std_logic lab=miller}
+C {lab_pin.sym} 2860 30 1 0 {name=l91 sig_type=std_logic lab=tail_up}
+C {lab_pin.sym} 2860 0 2 0 {name=l92 sig_type=std_logic lab=vss}
+T {set, kept, sense and tail_up wire load estimates} 3300 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3320 -140 0 0 {name=Cset
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 -170 3 0 {name=l93 sig_type=std_logic lab=set}
+C {lab_pin.sym} 3320 -110 1 0 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3420 -140 0 0 {name=Ckept
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 -170 3 0 {name=l95 sig_type=std_logic lab=kept}
+C {lab_pin.sym} 3420 -110 1 0 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3520 -140 0 0 {name=Csense
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {lab_pin.sym} 3520 -170 3 0 {name=l97 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 3520 -110 1 0 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3620 -140 0 0 {name=Ctail_up
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -170 3 0 {name=l99 sig_type=std_logic lab=tail_up}
+C {lab_pin.sym} 3620 -110 1 0 {name=l100 sig_type=std_logic lab=vss}
