@@ -16,6 +16,7 @@ LOADS = ("ladder", "lumped")
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Worst phase margin of the hold over every case and unity crossing.")
     add_run_folder(parser)
+    parser.add_argument("--directions", nargs="+", help="edges whose comparator enables the hold, as in the file names")
     parser.add_argument("--levels", nargs="+", required=True, help="output levels, as in the file names")
     parser.add_argument("--errors", nargs="+", required=True, help="input steps past the output, as in the file names")
     parser.add_argument("--enables", nargs="+", required=True, help="enable drives, as in the file names")
@@ -26,8 +27,10 @@ def main(argv=None):
         worst = math.inf
         fastest = 0.0
         names = ["frequency"] + [f"{load}_{part}" for load in LOADS for part in ("mag", "phase")]
-        for level, error, enable in itertools.product(args.levels, args.errors, args.enables):
-            case = f"hold_{level}_{error}_{enable}"
+        # without directions the files carry no direction, as the upper channel's bench writes them
+        directions = [f"{direction}_" for direction in args.directions] if args.directions else [""]
+        for direction, level, error, enable in itertools.product(directions, args.levels, args.errors, args.enables):
+            case = f"hold_{direction}{level}_{error}_{enable}"
             table = read_columns(os.path.join(folder, case + ".txt"), names)
             for load in LOADS:
                 for hertz, degrees in loop_margins(table, load):

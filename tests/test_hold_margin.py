@@ -32,12 +32,13 @@ def exact_margin(gain, first, second):
     return 180 + phase, crossing
 
 
-def write_case(folder, case, ladder, lumped):
+def write_case(folder, case, ladder, lumped, direction=None):
     columns = [FREQUENCY]
     for loop in (ladder, lumped):
         columns += [np.abs(loop), np.degrees(np.unwrap(np.angle(loop)))]
     names = ["frequency", "ladder_mag", "ladder_phase", "lumped_mag", "lumped_phase"]
-    with open(folder / f"hold_{'_'.join(case)}.txt", "w") as handle:
+    prefix = f"hold_{direction}_" if direction else "hold_"
+    with open(folder / f"{prefix}{'_'.join(case)}.txt", "w") as handle:
         handle.write(" " + "".join(f"{name:<20}" for name in names) + "\n")
         for row in np.column_stack(columns):
             handle.write(" " + "  ".join(f"{value:.12e}" for value in row) + "\n")
@@ -53,9 +54,11 @@ def write_all(folder, ladder=None, lumped=None):
                    lumped if lumped is not None else two_pole(GAIN, FIRST, SECOND))
 
 
-def run(folder):
+def run(folder, directions=None):
     command = [sys.executable, str(SCRIPT), "--dir", str(folder), "--levels", *LEVELS,
                "--errors", *ERRORS, "--enables", *ENABLES]
+    if directions:
+        command += ["--directions", *directions]
     return subprocess.run(command, capture_output=True, text=True, timeout=30)
 
 
@@ -112,6 +115,51 @@ def test_negative_margin(tmp_path):
     write_all(tmp_path)
     write_case(tmp_path, CASES[2], two_pole(GAIN, FIRST, SECOND), unstable)
     assert figures(run(tmp_path))["margin_deg"] < 0
+
+
+# Both directions, as the lower channel's bench writes them
+
+DIRECTIONS = ["up", "down"]
+
+
+def write_directions(folder):
+    for direction in DIRECTIONS:
+        for case in CASES:
+            write_case(folder, case, two_pole(GAIN, FIRST, SECOND), two_pole(GAIN, FIRST, SECOND), direction)
+
+
+def test_every_direction_is_read(tmp_path):
+    write_directions(tmp_path)
+    lines = [line for line in run(tmp_path, DIRECTIONS).stdout.splitlines() if " deg at " in line]
+    assert len(lines) == 2 * 2 * len(CASES)
+    assert "hold_up_0.2_0_1, ladder" in lines[0]
+    assert "hold_down_1.5_0.2_0.5, lumped" in lines[-1]
+
+
+@pytest.mark.parametrize("order", [DIRECTIONS, DIRECTIONS[::-1]])
+@pytest.mark.parametrize("poor_direction", DIRECTIONS)
+def test_worst_direction(tmp_path, poor_direction, order):
+    write_directions(tmp_path)
+    write_case(tmp_path, CASES[5], two_pole(GAIN, FIRST, SECOND), two_pole(GAIN, FIRST, 1.5e6), poor_direction)
+    write_case(tmp_path, CASES[2], two_pole(GAIN, FIRST, 3e6), two_pole(GAIN, FIRST, SECOND),
+               "down" if poor_direction == "up" else "up")
+    result = figures(run(tmp_path, order))
+    assert result["margin_deg"] == pytest.approx(exact_margin(GAIN, FIRST, 1.5e6)[0], abs=0.3)
+
+
+def test_missing_direction(tmp_path):
+    write_directions(tmp_path)
+    (tmp_path / "hold_down_0.2_0.2_1.txt").unlink()
+    result = run(tmp_path, DIRECTIONS)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_undirected_files_do_not_stand_in(tmp_path):
+    write_all(tmp_path)
+    result = run(tmp_path, DIRECTIONS)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
 
 
 # Failures

@@ -11,7 +11,7 @@ T {own well, bulk on source} 350 -320 0 0 0.2 0.2 {}
 T {4u/0.5u: a switch on the up_gate node only} 350 -295 0 0 0.2 0.2 {}
 T {copy at k = 0.55, dI = 10% of kI/2} 340 -210 0 0 0.2 0.2 {}
 T {500 ohm source degeneration damps} 760 -560 0 0 0.2 0.2 {}
-T {14u: at its 0.85 mA peak (tt) the column takes 0.88 nC in 1 us} 760 -400 0 0 0.2 0.2 {}
+T {18u: up_gate swings only about 1.9 V, 0.77 mA peak at tt} 760 -400 0 0 0.2 0.2 {}
 T {the driver and ladder loop} 760 -540 0 0 0.2 0.2 {}
 N 100 -560 300 -560 {lab=vdd}
 N 260 -560 260 -530 {lab=vdd}
@@ -66,7 +66,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -430 0 0 {name=Mpull
 l=0.45u
-w=14u
+w=18u
 ng=4
 m=1
 model=sg13_hv_pmos
@@ -99,27 +99,143 @@ N 700 -500 680 -500 {lab=vss}
 C {lab_pin.sym} 680 -500 0 0 {name=p103 sig_type=std_logic lab=vss}
 N 720 -430 760 -430 {lab=vdd_aux}
 C {lab_pin.sym} 760 -430 2 0 {name=p105 sig_type=std_logic lab=vdd_aux}
-T {Miller hold: while the pull-up conducts, a pull-up copy feeds a} 1000 -720 0 0 0.25 0.25 {}
-T {transconductor that holds miller at M10's rest voltage} 1000 -695 0 0 0.25 0.25 {}
-T {tail, 1/9 of the pull-up} 1000 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -560 0 0 {name=Menable
-l=0.45u
-w=1.5u
+T {diode on up_gate: the pull-up's current follows the copy's excess} 340 -130 0 0 0.2 0.2 {}
+T {proportionally, because an integrating node and a lumped load relay-oscillate} 340 -105 0 0 0.2 0.2 {}
+T {0.5u/10u: weak, so the excess of a few uA pulls up_gate about 1.9 V down} 340 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=Mgate_diode
+l=10u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 1060 -590 1060 -610 {lab=vdd}
-C {lab_pin.sym} 1060 -610 3 0 {name=p106 sig_type=std_logic lab=vdd}
-N 1060 -530 1060 -510 {lab=tail}
-C {lab_pin.sym} 1060 -510 1 0 {name=p107 sig_type=std_logic lab=tail}
-N 1020 -560 1000 -560 {lab=up_gate}
-C {lab_pin.sym} 1000 -560 0 0 {name=p108 sig_type=std_logic lab=up_gate}
-N 1060 -560 1080 -560 {lab=vdd}
-C {lab_pin.sym} 1080 -560 2 0 {name=p109 sig_type=std_logic lab=vdd}
-T {3 units, 0.76 uA at rest} 1200 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -560 0 0 {name=Mrest_source
+C {lab_pin.sym} 620 -230 3 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -200 0 0 {name=l2 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 620 -170 1 0 {name=l3 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 620 -200 2 0 {name=l4 sig_type=std_logic lab=vdd}
+T {Miller hold: a transconductor holds miller at M10's rest voltage} 1000 -980 0 0 0.25 0.25 {}
+T {while either driver conducts and for a while after it lets go} 1000 -955 0 0 0.25 0.25 {}
+T {limit 80u/1u on pbias: about 20 uA, the first stage's current and Cc's} 1000 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -820 0 0 {name=Mlimit
+l=1u
+w=80u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 -850 3 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 -820 0 0 {name=l6 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1060 -790 1 0 {name=l7 sig_type=std_logic lab=limit}
+C {lab_pin.sym} 1060 -820 2 0 {name=l8 sig_type=std_logic lab=vdd}
+T {rise: a 2u/0.45u follower (own well, bulk on its source) holds rise_hold a Vth} 1300 -925 0 0 0.2 0.2 {}
+T {above up_gate, so the hold} 1300 -900 0 0 0.2 0.2 {}
+T {engages only while the pull-up carries a few hundred uA (a slow ramp} 1300 -875 0 0 0.2 0.2 {}
+T {into 100 pF rings if the hold takes Cc's current from the first stage)} 1300 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -740 0 0 {name=Mrise_sense
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 -770 3 0 {name=l9 sig_type=std_logic lab=rise_hold}
+C {lab_pin.sym} 1320 -740 0 0 {name=l10 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 1360 -710 1 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1360 -740 2 0 {name=l12 sig_type=std_logic lab=rise_hold}
+T {2u/0.45u diode and 26u square of cap_cmim (1 pF): after the pull-up} 1300 -660 0 0 0.2 0.2 {}
+T {lets go the hold stays on for about 1 us, so the first stage} 1300 -635 0 0 0.2 0.2 {}
+T {does not wind miller down while the far end closes the dead band} 1300 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -740 0 0 {name=Mrise_diode
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 -770 3 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -740 0 0 {name=l14 sig_type=std_logic lab=rise_hold}
+C {lab_pin.sym} 1660 -710 1 0 {name=l15 sig_type=std_logic lab=rise_hold}
+C {lab_pin.sym} 1660 -740 2 0 {name=l16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1860 -740 0 0 {name=Crise
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1860 -770 3 0 {name=l17 sig_type=std_logic lab=rise_hold}
+C {lab_pin.sym} 1860 -710 1 0 {name=l18 sig_type=std_logic lab=vdd}
+T {16u/0.45u: on hard well before the limit} 1300 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -460 0 0 {name=Mrise_enable
+l=0.45u
+w=16u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 -490 3 0 {name=l19 sig_type=std_logic lab=limit}
+C {lab_pin.sym} 1320 -460 0 0 {name=l20 sig_type=std_logic lab=rise_hold}
+C {lab_pin.sym} 1360 -430 1 0 {name=l21 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1360 -460 2 0 {name=l22 sig_type=std_logic lab=vdd}
+T {fall: down_gate rises, so an NMOS sense feeds a PMOS diode that the enable} 2100 -925 0 0 0.2 0.2 {}
+T {mirrors, with no current at rest} 2100 -900 0 0 0.2 0.2 {}
+T {1u/4u sense: a few tens of uA at full drive, fall_hold down within 50 ns} 2100 -875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -740 0 0 {name=Mfall_sense
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2160 -770 3 0 {name=l23 sig_type=std_logic lab=fall_hold}
+C {lab_pin.sym} 2120 -740 0 0 {name=l24 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 2160 -710 1 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 -740 2 0 {name=l26 sig_type=std_logic lab=vss}
+T {2u/0.45u diode and 18u square of cap_cmim (0.5 pF): the hold lets go a few} 2100 -660 0 0 0.2 0.2 {}
+T {hundred ns after the pull-down, so the first stage does not wind} 2100 -635 0 0 0.2 0.2 {}
+T {miller up while the near end still sits above the level} 2100 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2440 -740 0 0 {name=Mfall_diode
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2460 -770 3 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 -740 0 0 {name=l28 sig_type=std_logic lab=fall_hold}
+C {lab_pin.sym} 2460 -710 1 0 {name=l29 sig_type=std_logic lab=fall_hold}
+C {lab_pin.sym} 2460 -740 2 0 {name=l30 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2660 -740 0 0 {name=Cfall
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 -770 3 0 {name=l31 sig_type=std_logic lab=fall_hold}
+C {lab_pin.sym} 2660 -710 1 0 {name=l32 sig_type=std_logic lab=vdd}
+T {16u/0.45u, as the rise's} 2100 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -460 0 0 {name=Mfall_enable
+l=0.45u
+w=16u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2160 -490 3 0 {name=l33 sig_type=std_logic lab=limit}
+C {lab_pin.sym} 2120 -460 0 0 {name=l34 sig_type=std_logic lab=fall_hold}
+C {lab_pin.sym} 2160 -430 1 0 {name=l35 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2160 -460 2 0 {name=l36 sig_type=std_logic lab=vdd}
+T {3 units, 0.76 uA at rest} 1000 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -280 0 0 {name=Mrest_source
 l=3u
 w=12u
 ng=3
@@ -127,16 +243,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 1260 -590 1260 -610 {lab=vdd}
-C {lab_pin.sym} 1260 -610 3 0 {name=p110 sig_type=std_logic lab=vdd}
-N 1260 -530 1260 -510 {lab=rest}
-C {lab_pin.sym} 1260 -510 1 0 {name=p111 sig_type=std_logic lab=rest}
-N 1220 -560 1200 -560 {lab=pbias}
-C {lab_pin.sym} 1200 -560 0 0 {name=p112 sig_type=std_logic lab=pbias}
-N 1260 -560 1280 -560 {lab=vdd}
-C {lab_pin.sym} 1280 -560 2 0 {name=p113 sig_type=std_logic lab=vdd}
-T {M10 finger at 0.9 of its rest density} 1200 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -340 0 0 {name=Mrest
+C {lab_pin.sym} 1060 -310 3 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 -280 0 0 {name=l38 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1060 -250 1 0 {name=l39 sig_type=std_logic lab=rest}
+C {lab_pin.sym} 1060 -280 2 0 {name=l40 sig_type=std_logic lab=vdd}
+T {M10 finger at 0.9 of its rest density} 1000 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -60 0 0 {name=Mrest
 l=0.5u
 w=7u
 ng=1
@@ -144,49 +256,38 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1260 -370 1260 -390 {lab=rest}
-C {lab_pin.sym} 1260 -390 3 0 {name=p114 sig_type=std_logic lab=rest}
-N 1260 -310 1260 -290 {lab=vss}
-C {lab_pin.sym} 1260 -290 1 0 {name=p115 sig_type=std_logic lab=vss}
-N 1220 -340 1200 -340 {lab=rest}
-C {lab_pin.sym} 1200 -340 0 0 {name=p116 sig_type=std_logic lab=rest}
-N 1260 -340 1280 -340 {lab=vss}
-C {lab_pin.sym} 1280 -340 2 0 {name=p117 sig_type=std_logic lab=vss}
-T {input pair of the hold, 1u long to match the replica} 1440 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=Mhold_rest
+C {lab_pin.sym} 1060 -90 3 0 {name=l41 sig_type=std_logic lab=rest}
+C {lab_pin.sym} 1020 -60 0 0 {name=l42 sig_type=std_logic lab=rest}
+C {lab_pin.sym} 1060 -30 1 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -60 2 0 {name=l44 sig_type=std_logic lab=vss}
+T {input pair of the hold, 20u/1u: enough gm to hold miller} 1300 -360 0 0 0.2 0.2 {}
+T {within a few mV against the first stage's current} 1300 -335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -280 0 0 {name=Mhold_rest
 l=1u
-w=10u
+w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 1460 -590 1460 -610 {lab=tail}
-C {lab_pin.sym} 1460 -610 3 0 {name=p118 sig_type=std_logic lab=tail}
-N 1460 -530 1460 -510 {lab=side}
-C {lab_pin.sym} 1460 -510 1 0 {name=p119 sig_type=std_logic lab=side}
-N 1420 -560 1400 -560 {lab=rest}
-C {lab_pin.sym} 1400 -560 0 0 {name=p120 sig_type=std_logic lab=rest}
-N 1460 -560 1480 -560 {lab=vdd}
-C {lab_pin.sym} 1480 -560 2 0 {name=p121 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -560 0 0 {name=Mhold_miller
+C {lab_pin.sym} 1360 -310 3 0 {name=l45 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1320 -280 0 0 {name=l46 sig_type=std_logic lab=rest}
+C {lab_pin.sym} 1360 -250 1 0 {name=l47 sig_type=std_logic lab=side}
+C {lab_pin.sym} 1360 -280 2 0 {name=l48 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -280 0 0 {name=Mhold_miller
 l=1u
-w=10u
+w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 1660 -590 1660 -610 {lab=tail}
-C {lab_pin.sym} 1660 -610 3 0 {name=p122 sig_type=std_logic lab=tail}
-N 1660 -530 1660 -510 {lab=miller}
-C {lab_pin.sym} 1660 -510 1 0 {name=p123 sig_type=std_logic lab=miller}
-N 1620 -560 1600 -560 {lab=miller}
-C {lab_pin.sym} 1600 -560 0 0 {name=p124 sig_type=std_logic lab=miller}
-N 1660 -560 1680 -560 {lab=vdd}
-C {lab_pin.sym} 1680 -560 2 0 {name=p125 sig_type=std_logic lab=vdd}
-T {wide, to stay saturated with miller near 0.5 V} 1440 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -340 0 0 {name=Mhold_diode
+C {lab_pin.sym} 1660 -310 3 0 {name=l49 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1620 -280 0 0 {name=l50 sig_type=std_logic lab=miller}
+C {lab_pin.sym} 1660 -250 1 0 {name=l51 sig_type=std_logic lab=miller}
+C {lab_pin.sym} 1660 -280 2 0 {name=l52 sig_type=std_logic lab=vdd}
+T {wide, to stay saturated with miller near 0.5 V} 1300 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -60 0 0 {name=Mhold_diode
 l=2u
 w=16u
 ng=2
@@ -194,15 +295,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1460 -370 1460 -390 {lab=side}
-C {lab_pin.sym} 1460 -390 3 0 {name=p126 sig_type=std_logic lab=side}
-N 1460 -310 1460 -290 {lab=vss}
-C {lab_pin.sym} 1460 -290 1 0 {name=p127 sig_type=std_logic lab=vss}
-N 1420 -340 1400 -340 {lab=side}
-C {lab_pin.sym} 1400 -340 0 0 {name=p128 sig_type=std_logic lab=side}
-N 1460 -340 1480 -340 {lab=vss}
-C {lab_pin.sym} 1480 -340 2 0 {name=p129 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 -340 0 0 {name=Mhold_sink
+C {lab_pin.sym} 1360 -90 3 0 {name=l53 sig_type=std_logic lab=side}
+C {lab_pin.sym} 1320 -60 0 0 {name=l54 sig_type=std_logic lab=side}
+C {lab_pin.sym} 1360 -30 1 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1360 -60 2 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 -60 0 0 {name=Mhold_sink
 l=2u
 w=16u
 ng=2
@@ -210,11 +307,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1660 -370 1660 -390 {lab=miller}
-C {lab_pin.sym} 1660 -390 3 0 {name=p130 sig_type=std_logic lab=miller}
-N 1660 -310 1660 -290 {lab=vss}
-C {lab_pin.sym} 1660 -290 1 0 {name=p131 sig_type=std_logic lab=vss}
-N 1620 -340 1600 -340 {lab=side}
-C {lab_pin.sym} 1600 -340 0 0 {name=p132 sig_type=std_logic lab=side}
-N 1660 -340 1680 -340 {lab=vss}
-C {lab_pin.sym} 1680 -340 2 0 {name=p133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 -90 3 0 {name=l57 sig_type=std_logic lab=miller}
+C {lab_pin.sym} 1620 -60 0 0 {name=l58 sig_type=std_logic lab=side}
+C {lab_pin.sym} 1660 -30 1 0 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 -60 2 0 {name=l60 sig_type=std_logic lab=vss}
