@@ -27,7 +27,7 @@ def main(argv=None):
         worst = math.inf
         fastest = 0.0
         names = ["frequency"] + [f"{load}_{part}" for load in LOADS for part in ("mag", "phase")]
-        # without directions the files carry no direction, as the upper channel's bench writes them
+        # without directions the file names carry none
         directions = [f"{direction}_" for direction in args.directions] if args.directions else [""]
         for direction, level, error, enable in itertools.product(directions, args.levels, args.errors, args.enables):
             case = f"hold_{direction}{level}_{error}_{enable}"

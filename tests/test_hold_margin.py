@@ -117,7 +117,7 @@ def test_negative_margin(tmp_path):
     assert figures(run(tmp_path))["margin_deg"] < 0
 
 
-# Both directions, as the lower channel's bench writes them
+# Both directions, as both channels' benches write them
 
 DIRECTIONS = ["up", "down"]
 

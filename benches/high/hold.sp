@@ -76,7 +76,7 @@ foreach depth 0.2 0.85 1.5
         let ladder_phase = 180/pi*cph(-v(miller_load_ladder)/v(miller_hold_ladder))
         let lumped_mag = mag(-v(miller_load_lumped)/v(miller_hold_lumped))
         let lumped_phase = 180/pi*cph(-v(miller_load_lumped)/v(miller_hold_lumped))
-        wrdata hold_{$depth}_{$error}_{$side}{$drive}.txt ladder_mag ladder_phase lumped_mag lumped_phase
+        wrdata hold_{$side}_{$depth}_{$error}_{$drive}.txt ladder_mag ladder_phase lumped_mag lumped_phase
       end
     end
   end
