@@ -25,13 +25,15 @@ MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 OPEN_LOOP_FILES = (
     "model_rest.txt", "model_first_stage.txt",
     "model_drivers_coarse.txt", "model_drivers_up.txt", "model_drivers_down.txt",
-    "model_hold_coarse.txt", "model_hold_up.txt",
+    "model_node_up_coarse.txt", "model_node_up_fine.txt", "model_node_up_drive.txt", "model_node_up_ac.txt",
+    "model_node_down_coarse.txt", "model_node_down_fine.txt", "model_node_down_drive.txt", "model_node_down_ac.txt",
+    "model_hold_rise.txt", "model_hold_rise_kept.txt", "model_hold_fall.txt", "model_hold_fall_kept.txt",
     "model_output_coarse_low.txt", "model_output_coarse_high.txt",
     "model_output_fine_low.txt", "model_output_fine_high.txt",
     "model_ac_stage1.txt", "model_ac_miller.txt", "model_ac_out.txt", "model_ac_mirror.txt",
     "model_step_up.txt", "model_step_down.txt",
 )
-CLOSED_LOOP_FILES = ("model_offset.txt", "model_rest_closed.txt", "model_noise.txt")
+CLOSED_LOOP_FILES = ("model_offset.txt", "model_noise.txt")
 
 # Trips and the balance point are read at this out, and the delays' steps are taken there.
 OUT_REST = 0.85
@@ -46,8 +48,17 @@ TRIP_CURRENT = 1e-6
 # of mV (about 50 mV on the upper discharge comparator), so a wider span marks it proportional.
 PROPORTIONAL_SPAN = 10e-3
 
-# Share of a driver's final current that marks its start after an input step
-START_SHARE = 0.1
+# A hold has let go once its current falls to this share of its engaged current
+HANG_SHARE = 0.1
+
+# Hold currents below this share of the hold's full tail are leakage, written as zero
+SHARE_FLOOR = 1e-3
+
+# A hold's rows against its enable's share must rise at least this much from one to the next
+SHARE_STEP = 1e-3
+
+# A hold's row is kept only where the shares at its two miller ends agree this closely
+SHARE_AGREEMENT = 0.05
 
 # Points either side of balance for the first stage's slope (a cubic through them).
 SLOPE_POINTS = 6
@@ -70,13 +81,25 @@ class Frame:
     core: str
     out: str
     dac: str
-    miller: str
     mirror: str
     pull_up: str
     pull_down: str
     sink: str
     pair: str
     load: str
+    force_up: str
+    force_down: str
+    gate_up: str
+    gate_down: str
+
+    def force(self, side):
+        return self.force_up if side == "up" else self.force_down
+
+    def gate(self, side):
+        return self.gate_up if side == "up" else self.gate_down
+
+    def driver(self, side):
+        return self.pull_up if side == "up" else self.pull_down
 
     @property
     def decks(self):
@@ -95,16 +118,20 @@ class Frame:
         return f"spice/{self.core}.spice"
 
 
-LOW = Frame("low", "benches", "buffer_core", out="v(out)", dac="v(dac)", miller="v(xcore.miller)",
+LOW = Frame("low", "benches", "buffer_core", out="v(out)", dac="v(dac)",
             mirror="v(xcore.mirror)", pull_up="vpull_up#branch", pull_down="vpull_down#branch",
-            sink="vsink#branch", pair="sg13_hv_pmos", load="sg13_hv_nmos")
+            sink="vsink#branch", pair="sg13_hv_pmos", load="sg13_hv_nmos",
+            force_up="v(force_up)", force_down="v(force_down)",
+            gate_up="v(xcore.up_gate)", gate_down="v(xcore.down_gate)")
 
 # The upper channel's decks write the lower channel's quantities: voltages as vdd less the node's,
 # currents the other way, so that its pull-down, the driver of its slow edge, stands where the
 # lower channel's pull-up does, and M10p where M10 does.
 HIGH = Frame("high", "benches/high", "buffer_core_high", out="v(vdd,out)", dac="v(vdd,dac)",
-             miller="v(vdd,xcore.miller)", mirror="v(vdd,xcore.mirror)", pull_up="vpull_down#branch",
-             pull_down="vpull_up#branch", sink="vsource#branch", pair="sg13_hv_nmos", load="sg13_hv_pmos")
+             mirror="v(vdd,xcore.mirror)", pull_up="vpull_down#branch",
+             pull_down="vpull_up#branch", sink="vsource#branch", pair="sg13_hv_nmos", load="sg13_hv_pmos",
+             force_up="v(vdd,force_up)", force_down="v(vdd,force_down)",
+             gate_up="v(vdd,xcore.down_gate)", gate_down="v(vdd,xcore.up_gate)")
 
 FRAMES = {frame.polarity: frame for frame in (LOW, HIGH)}
 
@@ -233,17 +260,26 @@ def slope_at(x, y, at, points=SLOPE_POINTS):
     return float(coefficients[2])
 
 
-def step_delay(instants, drive, current, what, share=0.5):
-    """From the drive step's half point to the driver's given share of its final current."""
-    low, high = drive[0], drive[-1]
+def edges(instants, drive, what):
+    """Half points of an input pulse, on and back off, and the drive between them."""
+    low, high = drive[0], drive[np.argmax(np.abs(drive))]
     if abs(high - low) < 1e-3:
         raise BenchError(f"{what}: the input does not step")
-    step = crossing(instants, (drive - low) / (high - low), 0.5, f"{what} input")
-    final = current[-1]
-    if final < 10e-6:
-        raise BenchError(f"{what}: the driver ends at {final:.3g} A, it never turned on")
-    after = instants >= step
-    return crossing(instants[after], current[after], share * final, what) - step
+    share = (drive - low) / (high - low)
+    on = crossing(instants, share, 0.5, f"{what} input")
+    after = instants >= instants[np.argmax(share >= 0.99)]
+    back = crossing(instants[after], 1 - share[after], 0.5, f"{what} input's return")
+    held = drive[(instants > on) & (instants < back)]
+    if held.size < 2:
+        raise BenchError(f"{what}: the input returns at once")
+    return on, back, float(np.median(held))
+
+
+def passing(instants, values, level, start, what, rising=True):
+    """First instant after start where values pass level, interpolated."""
+    after = instants >= start
+    sign = 1.0 if rising else -1.0
+    return crossing(instants[after], sign * values[after], sign * level, what)
 
 
 # Blocks
@@ -332,21 +368,38 @@ def node_kind(error, current, trip, what):
     return "proportional" if abs(half - trip) > PROPORTIONAL_SPAN else "integrating"
 
 
-def delays(folder, frame=LOW):
+def steps(folder, frame=LOW):
+    """Each comparator's step beyond its trip and back: the driver's delay, its hold's engage and hang, and
+    the node's voltage from the step on, which the hold's enable follows."""
     found = {}
-    for side, column in (("up", frame.pull_up), ("down", frame.pull_down)):
+    for side in ("up", "down"):
         path = folder / f"model_step_{side}.txt"
-        table = read_table(path, ["time", frame.dac, frame.out, column])
+        table = read_table(path, ["time", frame.dac, frame.out, frame.driver(side), "i(vmiller)", frame.gate(side)])
         instants = increasing(table["time"], f"{path.name}: time")
         if np.ptp(table[frame.out]) > 1e-6:
             raise BenchError(f"{path.name}: out is not held")
         drive = table[frame.dac] - table[frame.out]
-        if (side == "up") != (drive[-1] > drive[0]):
+        on, back, step = edges(instants, drive, path.name)
+        if (side == "up") != (step > 0):
             raise BenchError(f"{path.name}: the input steps the wrong way")
-        found[f"{side}_delay"] = step_delay(instants, drive, table[column], path.name)
-        found[f"{side}_start"] = step_delay(instants, drive, table[column], path.name, share=START_SHARE)
-        if not 0 < found[f"{side}_start"] < found[f"{side}_delay"]:
-            raise BenchError(f"{path.name}: the driver starts outside the step and its half current")
+
+        # the gates' charge shows as a few tens of nA the other way while a driver lets go
+        driver = np.maximum(table[frame.driver(side)], 0.0)
+        hold = np.abs(table["i(vmiller)"])
+        driven = float(np.interp(back, instants, driver))
+        engaged = float(np.interp(back, instants, hold))
+        if driven < 10e-6:
+            raise BenchError(f"{path.name}: the driver ends at {driven:.3g} A, it never turned on")
+        if engaged < 1e-6:
+            raise BenchError(f"{path.name}: the hold ends at {engaged:.3g} A, it never engaged")
+        delay = passing(instants, driver, driven / 2, on, f"{path.name} driver") - on
+        engage = passing(instants, hold, engaged / 2, on, f"{path.name} hold") - on
+        hang = passing(instants, hold, HANG_SHARE * engaged, back, f"{path.name} hold's release", rising=False) - back
+        if not 0 < delay < back - on or not 0 < engage < back - on:
+            raise BenchError(f"{path.name}: the driver or the hold does not engage before the input returns")
+        after = instants >= instants[instants <= on][-1]
+        found[side] = {"step": step, "release": back - on, "delay": delay, "engage": engage, "hang": hang,
+                       "time": (instants[after] - on).tolist(), "node": table[frame.gate(side)][after].tolist()}
     return found
 
 
@@ -391,22 +444,102 @@ def output_stage(folder, frame=LOW):
             "m10": [row.tolist() for row in m10], "m9": m9}
 
 
-def hold(folder, miller_rest, frame=LOW):
-    names = ["v-sweep", frame.dac, frame.out, "i(vmiller)"]
-    parts = []
-    for part in ("coarse", "up"):
-        path = folder / f"model_hold_{part}.txt"
-        table = read_table(path, names)
-        errors, miller, size = blocks(table["v-sweep"], table[frame.dac] - table[frame.out], path.name)
-        parts.append({"errors": increasing(errors, f"{path.name}: error"), "miller": miller,
-                      "current": reshape(table["i(vmiller)"], len(errors), size)})
-    coarse, fine = parts
-    if len(fine["miller"]) != len(coarse["miller"]) or np.max(np.abs(fine["miller"] - coarse["miller"])) > SAME_POINT:
-        raise BenchError("model_hold_up.txt: miller axis differs from the coarse sweep")
-    error, order = merge_axes(coarse["errors"], [fine["errors"]])
-    rows = [coarse["current"][index] if source == "coarse" else fine["current"][index] for source, index in order]
-    return {"error": error.tolist(), "miller": coarse["miller"].tolist(),
-            "current": [row.tolist() for row in rows], "miller_rest": miller_rest}
+def nodes(folder, frame=LOW):
+    """Each comparator node held: net current into it against its voltage and the error, its driver against
+    out and its voltage, and its capacitance against its voltage."""
+    found = {}
+    for side in ("up", "down"):
+        force, current = frame.force(side), f"i(vforce_{side})"
+        parts = []
+        for part in ("coarse", "fine"):
+            path = folder / f"model_node_{side}_{part}.txt"
+            table = read_table(path, ["v-sweep", force, current])
+            voltages, axis, size = blocks(table["v-sweep"], table[force], path.name)
+            parts.append({"voltages": voltages, "axis": axis, "net": reshape(table[current], len(voltages), size)})
+        coarse, fine = parts
+        voltage = increasing(coarse["voltages"], f"model_node_{side}_coarse.txt: node")
+        if len(fine["voltages"]) != len(voltage) or np.max(np.abs(fine["voltages"] - voltage)) > SAME_POINT:
+            raise BenchError(f"model_node_{side}_fine.txt: node voltages differ from the coarse sweep")
+        error, order = merge_axes(coarse["axis"], [fine["axis"]])
+        net = [pick(order, coarse["net"][k], [fine["net"][k]]) for k in range(len(voltage))]
+
+        path = folder / f"model_node_{side}_drive.txt"
+        table = read_table(path, ["v-sweep", frame.out, frame.driver(side)])
+        outs, axis, size = blocks(table["v-sweep"], table[frame.out], path.name)
+        if len(axis) != len(voltage) or np.max(np.abs(axis - voltage)) > SAME_POINT:
+            raise BenchError(f"{path.name}: node voltages differ from the net current's sweep")
+        driver = reshape(table[frame.driver(side)], len(outs), size)
+        outs = increasing(outs, f"{path.name}: out")
+
+        path = folder / f"model_node_{side}_ac.txt"
+        table = read_table(path, ["node", "capacitance"])
+        levels = increasing(table["node"], f"{path.name}: node")
+        if np.min(table["capacitance"]) <= 0:
+            raise BenchError(f"{path.name}: a capacitance is not positive")
+        found[side] = {
+            "voltage": voltage.tolist(),
+            "error": error.tolist(),
+            "net": [row.tolist() for row in net],
+            "out": outs.tolist(),
+            "driver": [magnitude(row, f"{side} driver at out = {out:.2f} V").tolist()
+                       for row, out in zip(driver, outs)],
+            "levels": levels.tolist(),
+            "capacitance": table["capacitance"].tolist(),
+        }
+    return found
+
+
+def shares(current, what):
+    """Hold currents as shares of the largest, leakage written as zero."""
+    current = np.abs(np.asarray(current, dtype=float))
+    full = np.max(current)
+    if not full > 0:
+        raise BenchError(f"{what}: the hold never carries current")
+    share = current / full
+    share[share < SHARE_FLOOR] = 0.0
+    return share
+
+
+def holds(folder, frame=LOW):
+    """Each hold against its node and miller, from rest towards the driver, and its tail on the way back."""
+    found = {}
+    for edge, side in (("rise", "up"), ("fall", "down")):
+        path = folder / f"model_hold_{edge}.txt"
+        table = read_table(path, ["v-sweep", frame.force(side), "i(vmiller)"])
+        voltages, miller, size = blocks(table["v-sweep"], table[frame.force(side)], path.name)
+        current = reshape(table["i(vmiller)"], len(voltages), size)
+        going = shares(current[:, 0], path.name)
+
+        kept_path = folder / f"model_hold_{edge}_kept.txt"
+        kept = read_table(kept_path, ["v-sweep", "i(vmiller)"])
+        if len(kept["v-sweep"]) != len(voltages) or np.max(np.abs(kept["v-sweep"][::-1] - voltages)) > SAME_POINT:
+            raise BenchError(f"{kept_path.name}: node voltages are not those of {path.name} on the way back")
+        coming = shares(kept["i(vmiller)"][::-1], kept_path.name)
+
+        # Rows of the table in the order the enable opens, each a new share. A row whose two miller
+        # ends ask for other shares holds a state of the enable that miller set itself (the upper
+        # rise's keep switch latches as miller is swept towards its kept end), so it is left out.
+        # With no share the tail carries nothing.
+        ends = shares(current[:, -1], path.name)
+        rows, levels = [np.zeros(size)], [0.0]
+        for share, other, row in zip(going, ends, current):
+            if share > levels[-1] + SHARE_STEP and abs(share - other) <= SHARE_AGREEMENT:
+                levels.append(float(share))
+                rows.append(row)
+        if levels[-1] < 1 - SHARE_AGREEMENT:
+            raise BenchError(f"{path.name}: the hold does not open along the sweep")
+
+        order = np.argsort(voltages)
+        voltage = increasing(voltages[order], f"{path.name}: node")
+        found[edge] = {
+            "voltage": voltage.tolist(),
+            "set": going[order].tolist(),
+            "kept": coming[order].tolist(),
+            "share": levels,
+            "miller": miller.tolist(),
+            "current": [row.tolist() for row in rows],
+        }
+    return found
 
 
 def passives(folder, frame=LOW):
@@ -458,13 +591,6 @@ def offset(folder, frame=LOW):
     table = read_table(folder / "model_offset.txt", ["v-sweep", frame.out])
     level = increasing(np.round(table["v-sweep"], 6), "model_offset.txt: level")
     return {"level": level.tolist(), "systematic": (table[frame.out] - level).tolist()}
-
-
-def miller_at_rest(folder, frame=LOW):
-    table = read_table(folder / "model_rest_closed.txt", [frame.miller])
-    if len(table[frame.miller]) != 1:
-        raise BenchError("model_rest_closed.txt: expected one operating point")
-    return float(table[frame.miller][0])
 
 
 def noise(folder):
@@ -676,7 +802,14 @@ def parameters_from_blocks(folder, settings, netlist_text, library_text, frame=L
     found_passives, conductance, gm_load = passives(folder, frame)
     stage["conductance"] = conductance
     driver_tables = drivers(folder, frame)
-    driver_tables.update(delays(folder, frame))
+    node_tables = nodes(folder, frame)
+    hold_tables = holds(folder, frame)
+    step_tables = steps(folder, frame)
+    for side, edge in (("up", "rise"), ("down", "fall")):
+        step = step_tables[side]
+        node_tables[side].update(step=step["step"], delay=step["delay"])
+        hold_tables[edge].update(release=step["release"], engage=step["engage"], hang=step["hang"],
+                                 time=step["time"], node=step["node"])
     pair_area, load_area = areas(netlist_text, frame)
     matching = {"pair_area": pair_area, "load_area": load_area, **mismatch_coefficients(library_text),
                 "gm_load": gm_load, "load_current": (stage["tail"] - at_balance) / 2}
@@ -687,8 +820,9 @@ def parameters_from_blocks(folder, settings, netlist_text, library_text, frame=L
         "temp": float(settings["SIGNOFF_TEMP"]),
         "first_stage": stage,
         "drivers": driver_tables,
+        "nodes": node_tables,
+        "holds": hold_tables,
         "output_stage": output_stage(folder, frame),
-        "hold": hold(folder, miller_at_rest(folder, frame), frame),
         "passives": found_passives,
         "offset": offset(folder, frame),
         "matching": matching,

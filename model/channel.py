@@ -1,11 +1,11 @@
-"""Large-signal transient of the channel: stage1, miller, out, the column and the two drivers.
+"""Large-signal transient of the channel: stage1, miller, out, the column, the comparators and the hold.
 
 The first stage is a tanh transconductor into C1 at stage1, Rz joins stage1 to miller and
 Cc joins miller to out. M10, M9, the drivers and the Miller hold are the block tables of
-the corner. Each driver is switched by its comparator's node. An integrating node slews at a rate set
-by the comparator's net current, and the hold, whose tail is a copy of the pull-up, follows
-the pull-up's share of its full current. A proportional node follows the error through a
-lag, and the hold then takes that lagged error.
+the corner. Each driver follows its comparator node, a capacitor charged by the node's own
+devices, which sense the error through the load mirror's lag (see comparators). The hold's rise
+enable follows the up node and its fall enable the down node, each opening a share of the hold's
+tail, which the hold's pair then splits by miller.
 
 The upper channel runs in the lower channel's frame (see parameters), where its pull-down
 and its hold take the pull-up's place, so the same equations serve for either polarity.
@@ -23,9 +23,10 @@ from .tables import Curve, Surface
 
 STAGE1, MILLER, OUT = 0, 1, 2
 
-# Local error allowed per step in each kind of state, node positions as a share of their travel
+# Local error allowed per step: amplifier and column, comparator nodes, sensed and enable shares
 VOLTS = 5e-6
-TRAVEL = 1e-3
+NODE_VOLTS = 1e-3
+SHARE = 1e-3
 
 MAX_STEP = 200e-9
 FIRST_STEP = 1e-11
@@ -35,13 +36,10 @@ STEP_LIMIT = 400_000
 TRIP_CURRENT = 1e-6
 TRIP_OUT = 0.85
 
-# The hold table's out level, and the least rise of the pull-up's share counted as a new point
-HOLD_OUT = 0.85
-SHARE_STEP = 1e-9
-
-# Operating point
+# Operating point: largest Newton step of the amplifier's voltages and of the comparator nodes
 NEWTON_LIMIT = 100
 NEWTON_VOLTS = 0.05
+NEWTON_NODE_VOLTS = 0.2
 SETTLED_VOLTS = 1e-9
 
 
@@ -113,8 +111,15 @@ class Trace:
     def pull_down(self):
         return self._driver(self.channel.pull_down, self.channel.down)
 
-    def _driver(self, comparator, index):
-        return np.array([comparator.current(x, out)[0] for x, out in zip(self.states[:, index], self.out)])
+    @property
+    def hold(self):
+        channel = self.channel
+        return np.array([channel.rise_enable.current(rise, miller)[0] + channel.fall_enable.current(fall, miller)[0]
+                         for rise, fall, miller in zip(self.states[:, channel.rise], self.states[:, channel.fall],
+                                                       self.miller)])
+
+    def _driver(self, node, index):
+        return np.array([node.current(v, out)[0] for v, out in zip(self.states[:, index], self.out)])
 
     @property
     def inp(self):
@@ -132,6 +137,8 @@ class Channel:
     def __init__(self, parameters, ladder=Ladder(), load_capacitance=0.0):
         first_stage = parameters.first_stage
         drivers = parameters.drivers
+        nodes = parameters.nodes
+        holds = parameters.holds
         output_stage = parameters.output_stage
         passives = parameters.passives
         self.polarity = parameters.polarity
@@ -148,13 +155,13 @@ class Channel:
         self.m9 = Curve(output_stage["out"], output_stage["m9"])
         self.pull_up_table = Surface(drivers["out"], drivers["error"], drivers["pull_up"])
         self.pull_down_table = Surface(drivers["out"], drivers["error"], drivers["pull_down"])
-        self.pull_up = comparators.build(drivers["up_node"], self.pull_up_table, drivers["up_trip"],
-                                         drivers["up_start"], drivers["up_delay"], self.tail, self.gm1, rising=True)
-        self.pull_down = comparators.build(drivers["down_node"], self.pull_down_table, drivers["down_trip"],
-                                           drivers["down_start"], drivers["down_delay"], self.tail, self.gm1,
-                                           rising=False)
-        self.hold = Surface(parameters.hold["error"], parameters.hold["miller"], parameters.hold["current"])
-        self.up_share_error = None if self.pull_up.proportional else self._share_to_error()
+        try:
+            self.pull_up = _node(nodes["up"], self.tail, self.gm1)
+            self.pull_down = _node(nodes["down"], self.tail, self.gm1)
+            self.rise_enable = _enable(holds["rise"])
+            self.fall_enable = _enable(holds["fall"])
+        except comparators.NodeError as error:
+            raise ChannelError(str(error)) from None
 
         # passives
         self.cc = passives["cc"]
@@ -163,17 +170,21 @@ class Channel:
         self.c_miller = passives["c_miller"]
         self.c_out = passives["c_out"] + load_capacitance
 
-        # state layout: stage1, miller, out, the column's nodes, both comparator nodes
+        # state layout: stage1, miller, out, the column's nodes, both comparator nodes, both enables,
+        # both sensed shares
         self.sections = 0 if ladder is None else ladder.sections
-        self.size = 5 + self.sections
+        self.size = 9 + self.sections
         self.far = OUT + self.sections
         self.up = 3 + self.sections
         self.down = 4 + self.sections
+        self.rise = 5 + self.sections
+        self.fall = 6 + self.sections
+        self.up_sense = 7 + self.sections
+        self.down_sense = 8 + self.sections
         self._build(ladder)
         self.tolerance = np.full(self.size, VOLTS)
-        for index, comparator in ((self.up, self.pull_up), (self.down, self.pull_down)):
-            if not comparator.proportional:
-                self.tolerance[index] = TRAVEL
+        self.tolerance[[self.up, self.down]] = NODE_VOLTS
+        self.tolerance[[self.rise, self.fall, self.up_sense, self.down_sense]] = SHARE
         self.stimulus = None
 
     def _build(self, ladder):
@@ -208,9 +219,9 @@ class Channel:
             linear[OUT, OUT] -= drive[0]
             linear[OUT, 3] += drive[0]
 
-        # comparator nodes
-        mass[self.up, self.up] = 1.0
-        mass[self.down, self.down] = 1.0
+        # comparator nodes, enables and sensed shares
+        for index in (self.up, self.down, self.rise, self.fall, self.up_sense, self.down_sense):
+            mass[index, index] = 1.0
 
         self.mass = mass
         self.linear = linear
@@ -235,28 +246,32 @@ class Channel:
         f[STAGE1] += current
         jacobian[STAGE1, OUT] -= slope
 
-        # comparator nodes and their drivers
-        for index, comparator, sign in ((self.up, self.pull_up, 1.0), (self.down, self.pull_down, -1.0)):
-            rate, rate_x, rate_error = comparator.travel(y[index], error)
+        # comparator nodes and their drivers, each node sensing the error through the mirror's lag
+        for index, sensed, node, sign in ((self.up, self.up_sense, self.pull_up, 1.0),
+                                          (self.down, self.down_sense, self.pull_down, -1.0)):
+            rate, rate_u, rate_error = node.sense(y[sensed], error)
+            f[sensed] += rate
+            jacobian[sensed, sensed] += rate_u
+            jacobian[sensed, OUT] -= rate_error
+            rate, rate_v, rate_u = node.travel(y[index], y[sensed])
             f[index] += rate
-            jacobian[index, index] += rate_x
-            jacobian[index, OUT] -= rate_error
-            current, current_x, current_out = comparator.current(y[index], out)
+            jacobian[index, index] += rate_v
+            jacobian[index, sensed] += rate_u
+            current, current_v, current_out = node.current(y[index], out)
             f[OUT] += sign * current
-            jacobian[OUT, index] += sign * current_x
+            jacobian[OUT, index] += sign * current_v
             jacobian[OUT, OUT] += sign * current_out
 
-        # Miller hold, at the error that the pull-up's node stands for
-        if self.pull_up.proportional:
-            signalled, signalled_x = y[self.up], 1.0
-        else:
-            share, share_x = self.pull_up.share(y[self.up])
-            signalled, signalled_share = self.up_share_error.evaluate(share)
-            signalled_x = signalled_share * share_x
-        hold, hold_error, hold_miller = self.hold.evaluate(signalled, miller)
-        f[MILLER] += hold
-        jacobian[MILLER, MILLER] += hold_miller
-        jacobian[MILLER, self.up] += hold_error * signalled_x
+        # Miller hold, each enable following its own node
+        for index, enable, node in ((self.rise, self.rise_enable, self.up), (self.fall, self.fall_enable, self.down)):
+            rate, rate_share, rate_v = enable.travel(y[index], y[node])
+            f[index] += rate
+            jacobian[index, index] += rate_share
+            jacobian[index, node] += rate_v
+            hold, hold_share, hold_miller = enable.current(y[index], miller)
+            f[MILLER] += hold
+            jacobian[MILLER, MILLER] += hold_miller
+            jacobian[MILLER, index] += hold_share
 
         # M9 sources into out, M10 sinks from it
         m9, m9_out = self.m9.evaluate(out)
@@ -266,24 +281,6 @@ class Channel:
         jacobian[OUT, STAGE1] -= m10_stage1
 
         return f, jacobian
-
-    def _share_to_error(self):
-        """Error against the pull-up's share of its full current, out at the hold sweep's 0.85 V.
-
-        Menable shares the pull-up's gate, so the hold's tail carries the same share of its
-        own full current. Points where the share does not rise are left out.
-        """
-        errors = self.pull_up_table.columns
-        full = self.pull_up_table(HOLD_OUT, self.pull_up.full_error)
-        shares, points = [], []
-        for e in errors:
-            share = self.pull_up_table(HOLD_OUT, e) / full
-            if not shares or share > shares[-1] + SHARE_STEP:
-                shares.append(share)
-                points.append(e)
-        if len(shares) < 2:
-            raise ChannelError(f"the pull-up does not conduct at out = {HOLD_OUT:.2f} V")
-        return Curve(shares, points)
 
     # Dead band
 
@@ -310,6 +307,12 @@ class Channel:
         y[STAGE1] = y[MILLER] = stage1
         y[OUT] = out
         y[3:3 + self.sections] = out
+        y[self.up] = self.pull_up.rest(inp - out)
+        y[self.down] = self.pull_down.rest(inp - out)
+        y[self.up_sense] = self.pull_up.share(inp - out)[0]
+        y[self.down_sense] = self.pull_down.share(inp - out)[0]
+        y[self.rise] = self.rise_enable.target(y[self.up], 0.0)[0]
+        y[self.fall] = self.fall_enable.target(y[self.down], 0.0)[0]
         return y
 
     def _stage1_for_rest(self, out):
@@ -337,10 +340,11 @@ class Channel:
                 raise ChannelError(f"singular operating point at inp = {inp:.4f} V") from None
             voltages = np.abs(update[:3 + self.sections])
             largest = float(np.max(voltages)) if voltages.size else 0.0
-            if largest > NEWTON_VOLTS:
-                update *= NEWTON_VOLTS / largest
-            y = y + update
-            if largest < SETTLED_VOLTS:
+            nodes = float(np.max(np.abs(update[[self.up, self.down]])))
+            scale = min(1.0, NEWTON_VOLTS / largest if largest > 0 else 1.0,
+                        NEWTON_NODE_VOLTS / nodes if nodes > 0 else 1.0)
+            y = y + scale * update
+            if largest < SETTLED_VOLTS and nodes < SETTLED_VOLTS:
                 return y
         raise ChannelError(f"no operating point at inp = {inp:.4f} V after {NEWTON_LIMIT} Newton steps")
 
@@ -357,3 +361,14 @@ class Channel:
         except SolverError as error:
             raise ChannelError(str(error)) from None
         return Trace(self, stimulus, times, states)
+
+
+def _node(table, tail, gm1):
+    return comparators.Node(table["voltage"], table["error"], table["net"], table["out"], table["driver"],
+                            table["levels"], table["capacitance"], tail, gm1, table["step"], table["delay"])
+
+
+def _enable(table):
+    return comparators.Enable(table["voltage"], table["set"], table["kept"], table["share"], table["miller"],
+                              table["current"], table["time"], table["node"], table["release"], table["engage"],
+                              table["hang"])

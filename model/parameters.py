@@ -3,7 +3,8 @@
 Every value is in the lower channel's frame. For the upper channel (polarity "high") a voltage
 is vdd less the node's and a current runs the other way, so its pull-down, the driver of its
 slow edge, is the file's pull_up, M10p is m10 and M9n is m9, and its levels run from 0.2 to 1.5 V
-as the lower channel's do.
+as the lower channel's do. Its down_gate is then the file's up node and its rise's hold the
+file's fall hold.
 """
 
 import json
@@ -22,8 +23,7 @@ class ParameterError(ValueError):
 
 SCALARS = {
     "first_stage": ("tail", "gm1", "stage1_rest", "conductance"),
-    "drivers": ("up_trip", "down_trip", "up_start", "down_start", "up_delay", "down_delay"),
-    "hold": ("miller_rest",),
+    "drivers": ("up_trip", "down_trip"),
     "passives": ("cc", "rz", "c1", "c_miller", "c_out"),
     "matching": ("pair_area", "load_area", "avt_p", "avt_n", "abeta_p", "abeta_n",
                  "gm_load", "load_current"),
@@ -33,7 +33,6 @@ AXES = {
     "first_stage": ("error",),
     "drivers": ("out", "error"),
     "output_stage": ("out", "stage1"),
-    "hold": ("error", "miller"),
     "offset": ("level",),
     "noise": ("frequency",),
 }
@@ -49,13 +48,10 @@ SURFACES = {
     ("drivers", "pull_up"): ("out", "error"),
     ("drivers", "pull_down"): ("out", "error"),
     ("output_stage", "m10"): ("out", "stage1"),
-    ("hold", "current"): ("error", "miller"),
 }
 
 POSITIVE = {
     ("first_stage", "tail"), ("first_stage", "gm1"),
-    ("drivers", "up_start"), ("drivers", "down_start"),
-    ("drivers", "up_delay"), ("drivers", "down_delay"),
     ("passives", "cc"), ("passives", "rz"), ("passives", "c1"),
     ("passives", "c_miller"), ("passives", "c_out"),
     ("matching", "pair_area"), ("matching", "load_area"), ("matching", "gm_load"),
@@ -83,6 +79,13 @@ NODE_KINDS = ("integrating", "proportional")
 # The driver tables must reach beyond both trips, so that a full step finds the drivers on.
 TRIP_MARGIN = 5e-3
 
+# Comparator nodes and the holds that follow them: the rise's hold on the up node, the fall's on the down node
+SIDES = ("up", "down")
+EDGES = {"rise": "up", "fall": "down"}
+
+# Shares of a hold's tail are within 0 and 1, but for rounding
+SHARE_TOLERANCE = 1e-6
+
 
 @dataclass(frozen=True)
 class Parameters:
@@ -93,7 +96,8 @@ class Parameters:
     first_stage: dict
     drivers: dict
     output_stage: dict
-    hold: dict
+    nodes: dict
+    holds: dict
     passives: dict
     offset: dict
     matching: dict
@@ -173,7 +177,7 @@ def check(data, path="<data>"):
     if temp is None:
         raise ParameterError("temp: missing")
 
-    groups = {name: {} for name in ("first_stage", "drivers", "output_stage", "hold",
+    groups = {name: {} for name in ("first_stage", "drivers", "output_stage",
                                      "passives", "offset", "matching", "noise")}
 
     for group, keys in SCALARS.items():
@@ -214,9 +218,6 @@ def check(data, path="<data>"):
     if drivers["error"][0] > drivers["down_trip"] - TRIP_MARGIN or \
             drivers["error"][-1] < drivers["up_trip"] + TRIP_MARGIN:
         raise ParameterError("drivers.error: does not reach 5 mV beyond both trips")
-    for side in ("up", "down"):
-        if drivers[f"{side}_start"] >= drivers[f"{side}_delay"]:
-            raise ParameterError(f"drivers.{side}_start: must come before drivers.{side}_delay")
     for row, level in enumerate(drivers["out"]):
         if drivers["pull_up"][row][-1] <= 0:
             raise ParameterError(f"drivers.pull_up[{row}]: no current at the top of the error axis (out {level:g} V)")
@@ -229,8 +230,76 @@ def check(data, path="<data>"):
         raise ParameterError(f"noise.frequency: {frequency[0]:g} to {frequency[-1]:g} Hz "
                              f"does not cover {low:g} to {high:g} Hz")
 
+    nodes = {side: _node(data, side) for side in SIDES}
+    holds = {edge: _hold(data, edge) for edge in EDGES}
+
     return Parameters(polarity=data["polarity"], corner=data["corner"], vdd=vdd, temp=temp, path=str(path),
-                      **groups)
+                      nodes=nodes, holds=holds, **groups)
+
+
+def _part(data, group, key):
+    part = _field(data, group, key)
+    if not isinstance(part, dict):
+        raise ParameterError(f"{group}.{key}: not an object")
+    return part
+
+
+def _entry(part, name, key):
+    if key not in part:
+        raise ParameterError(f"{name}.{key}: missing")
+    return part[key]
+
+
+def _node(data, side):
+    name = f"nodes.{side}"
+    part = _part(data, "nodes", side)
+    found = {}
+    for key in ("voltage", "error", "out", "levels"):
+        found[key] = _axis(f"{name}.{key}", _entry(part, name, key))
+    found["capacitance"] = _vector(f"{name}.capacitance", _entry(part, name, "capacitance"), len(found["levels"]))
+    if np.min(found["capacitance"]) <= 0:
+        raise ParameterError(f"{name}.capacitance: must be positive")
+    found["net"] = _surface(f"{name}.net", _entry(part, name, "net"), len(found["voltage"]), len(found["error"]))
+    found["driver"] = _surface(f"{name}.driver", _entry(part, name, "driver"), len(found["out"]), len(found["voltage"]))
+    for key in ("step", "delay"):
+        found[key] = _number(f"{name}.{key}", _entry(part, name, key))
+    if np.min(found["driver"]) < -SIGN_TOLERANCE:
+        raise ParameterError(f"{name}.driver: negative current {np.min(found['driver'])!r}, "
+                             f"the sign convention makes it >= 0")
+    if (side == "up") != (found["step"] > 0):
+        raise ParameterError(f"{name}.step: {found['step']!r} steps away from the {side} driver")
+    if found["delay"] <= 0:
+        raise ParameterError(f"{name}.delay: must be positive, got {found['delay']!r}")
+
+    # the node's own devices must bring it back inside the swept voltages
+    if np.min(found["net"][0]) < 0 or np.max(found["net"][-1]) > 0:
+        raise ParameterError(f"{name}.net: does not push the node back from both ends of its voltage axis")
+    return found
+
+
+def _hold(data, edge):
+    name = f"holds.{edge}"
+    part = _part(data, "holds", edge)
+    found = {}
+    for key in ("voltage", "share", "miller", "time"):
+        found[key] = _axis(f"{name}.{key}", _entry(part, name, key))
+    found["node"] = _vector(f"{name}.node", _entry(part, name, "node"), len(found["time"]))
+    for key in ("set", "kept"):
+        found[key] = _vector(f"{name}.{key}", _entry(part, name, key), len(found["voltage"]))
+    found["current"] = _surface(f"{name}.current", _entry(part, name, "current"),
+                                len(found["share"]), len(found["miller"]))
+    for key in ("release", "engage", "hang"):
+        found[key] = _number(f"{name}.{key}", _entry(part, name, key))
+        if found[key] <= 0:
+            raise ParameterError(f"{name}.{key}: must be positive, got {found[key]!r}")
+    for key in ("set", "kept", "share"):
+        if np.min(found[key]) < -SHARE_TOLERANCE or np.max(found[key]) > 1 + SHARE_TOLERANCE:
+            raise ParameterError(f"{name}.{key}: shares must lie within 0 and 1")
+    if found["engage"] >= found["release"]:
+        raise ParameterError(f"{name}.engage: must come before {name}.release")
+    if found["time"][0] > 0 or found["time"][-1] < found["release"] + found["hang"]:
+        raise ParameterError(f"{name}.time: does not cover the step to the hold's release")
+    return found
 
 
 def load(path):

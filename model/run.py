@@ -112,16 +112,30 @@ def channel_difference(parameters, values):
 
 def write_settle(path, trace, parameters):
     high = parameters.polarity == "high"
+    channel = trace.channel
     volts = [channel_volts(parameters, values)
              for values in (trace.inp, trace.out, trace.far, trace.stage1, trace.miller)]
     pull_up, pull_down = (trace.pull_down, trace.pull_up) if high else (trace.pull_up, trace.pull_down)
+
+    # each channel's own gates and edges: the upper's up_gate is the frame's down node
+    up_gate, down_gate = (trace.states[:, channel.down], trace.states[:, channel.up]) if high else \
+        (trace.states[:, channel.up], trace.states[:, channel.down])
+    rise, fall = (trace.states[:, channel.fall], trace.states[:, channel.rise]) if high else \
+        (trace.states[:, channel.rise], trace.states[:, channel.fall])
+    gates = [channel_volts(parameters, values) for values in (up_gate, down_gate)]
+    hold = channel_difference(parameters, trace.hold)
+
     with open(path, "w", newline="", encoding="ascii") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_us", "inp_v", "out_v", "far_v", "stage1_v", "miller_v",
-                         "pull_up_ma", "pull_down_ma", "m10p_ma" if high else "m10_ma"])
-        for t, inp, out, far, stage1, miller, up, down, m10 in zip(trace.time, *volts, pull_up, pull_down, trace.m10):
+                         "pull_up_ma", "pull_down_ma", "m10p_ma" if high else "m10_ma",
+                         "up_gate_v", "down_gate_v", "rise_share", "fall_share", "hold_ua"])
+        for row in zip(trace.time, *volts, pull_up, pull_down, trace.m10, *gates, rise, fall, hold):
+            t, inp, out, far, stage1, miller, up, down, m10, up_v, down_v, rise_share, fall_share, miller_ua = row
             writer.writerow([f"{t * 1e6:.6f}", f"{inp:.6f}", f"{out:.6f}", f"{far:.6f}", f"{stage1:.6f}",
-                             f"{miller:.6f}", f"{up * 1e3:.6f}", f"{down * 1e3:.6f}", f"{m10 * 1e3:.6f}"])
+                             f"{miller:.6f}", f"{up * 1e3:.6f}", f"{down * 1e3:.6f}", f"{m10 * 1e3:.6f}",
+                             f"{up_v:.4f}", f"{down_v:.4f}", f"{rise_share:.5f}", f"{fall_share:.5f}",
+                             f"{miller_ua * 1e6:.4f}"])
 
 
 def write_lines(path, levels, offsets, errors, parameters):

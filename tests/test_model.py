@@ -6,13 +6,15 @@ import math
 import numpy as np
 import pytest
 
-from model import figures, gray, noise, offset
+from model import comparators, figures, gray, noise, offset
 from model.channel import MILLER, OUT, STAGE1, Channel, Stimulus
+from model.comparators import KEEP_SHARE, Enable, Node
 from model.ladder import Ladder
 from model.loop import Loop
 from model.parameters import ParameterError, check, load
 from model.run import gray_lines, settle, settle_stimulus, write_lines, write_settle
 from model.solver import integrate
+from model.tables import Surface
 
 TAIL = 7.5e-6
 GM1 = 9e-5
@@ -22,11 +24,22 @@ UP_TRIP = 0.0075
 DOWN_TRIP = -0.0285
 UP_CURRENT = 0.8e-3
 DOWN_CURRENT = 0.35e-3
-UP_START = 40e-9
 UP_DELAY = 60e-9
-DOWN_START = 45e-9
 DOWN_DELAY = 90e-9
 M9 = 19e-6
+
+# Comparator nodes: each is pulled towards its static voltage through 2 uS into 100 fF, a 50 ns
+# time constant, and its static voltage crosses from rest to driven over 2 mV past the trip
+NODE_CONDUCTANCE = 2e-6
+NODE_CAPACITANCE = 100e-15
+UP_REST, UP_DRIVEN = 3.0, 1.0
+DOWN_REST, DOWN_DRIVEN = 0.1, 2.3
+SWING = 2e-3
+
+# Holds: engaged through a 20 ns lag and let go with a 15 ns hang
+HOLD_LAG = 20e-9
+HOLD_HANG = 15e-9
+RELEASE = 1.5e-6
 
 
 # Synthetic corner
@@ -37,28 +50,82 @@ def m10_current(out, stage1):
     return 100e-6 * math.log1p(math.exp(x)) ** 2 * (1 + 0.5 * (out - 0.85))
 
 
+def clip(value):
+    return min(max(value, 0.0), 1.0)
+
+
+def up_static(error):
+    return UP_REST + (UP_DRIVEN - UP_REST) * clip((error - UP_TRIP) / SWING)
+
+
+def down_static(error):
+    return DOWN_REST + (DOWN_DRIVEN - DOWN_REST) * clip((DOWN_TRIP - error) / SWING)
+
+
+def up_share(v):
+    """The pull-up and its enable open below 2.5 V and are fully open at 1.5 V."""
+    return clip(2.5 - v)
+
+
+def down_share(v):
+    return clip(v - 0.8)
+
+
+def hold_current(share, miller):
+    return share * min(max(-200e-6 * (miller - 0.6), -100e-6), 100e-6)
+
+
+def node_data(static, share, full, step, delay, aid):
+    voltage = [round(0.05 * k, 6) for k in range(67)]
+    error = list(np.linspace(-0.1, 0.1, 401))
+    outs = [0.2, 0.85, 1.5]
+    levels = [round(0.1 * k, 6) for k in range(34)]
+    return {
+        "voltage": voltage, "error": error,
+        "net": [[NODE_CONDUCTANCE * (static(e) - v) for e in error] for v in voltage],
+        "out": outs, "driver": [[aid * full(o) * share(v) for v in voltage] for o in outs],
+        "levels": levels, "capacitance": [NODE_CAPACITANCE] * len(levels),
+        "step": step, "delay": delay,
+    }
+
+
+def hold_data(share, rest, driven, aid):
+    voltage = [round(0.05 * k, 6) for k in range(67)]
+    shares = [0.0, 0.25, 0.5, 0.75, 1.0]
+    miller = list(np.linspace(0.0, 1.2, 13))
+    return {
+        "voltage": voltage, "set": [share(v) for v in voltage], "kept": [share(v) for v in voltage],
+        "share": shares, "miller": miller,
+        "current": [[aid * hold_current(s, m) for m in miller] for s in shares],
+        # the node's voltage through the block step: driven at the step, back at rest at the release
+        "time": [-1e-9, 0.0, 1e-12, RELEASE, RELEASE + 1e-12, 3e-6],
+        "node": [rest, rest, driven, driven, rest, rest],
+        "release": RELEASE, "engage": HOLD_LAG * math.log(2), "hang": 9 * HOLD_HANG,
+    }
+
+
 def parameter_data(c1=4e-13, c_miller=1e-13, aided=True):
     first_error = np.linspace(-0.3, 0.3, 61)
     driver_error = np.linspace(-0.1, 0.1, 401)
     driver_out = [0.2, 0.85, 1.5]
     outs = np.linspace(0.1, 1.7, 17)
     stage1 = np.linspace(0.0, 1.6, 81)
-    hold_error = [-0.1, 0.0, UP_TRIP, UP_TRIP + 0.002, 0.1]
-    miller = np.linspace(0.0, 1.2, 13)
 
     # without aid the drivers and the hold carry only pA, leaving the bare two-stage amplifier
     aid = 1.0 if aided else 1e-9
 
     # the drivers weaken as out nears their own rail
+    def pull_up_full(out):
+        return UP_CURRENT * (1.2 - 0.2 * out)
+
+    def pull_down_full(out):
+        return DOWN_CURRENT * (0.8 + 0.2 * out)
+
     def pull_up(out, e):
-        return aid * UP_CURRENT * (1.2 - 0.2 * out) * min(max((e - UP_TRIP) / 0.002, 0.0), 1.0)
+        return aid * pull_up_full(out) * clip((e - UP_TRIP) / 0.002)
 
     def pull_down(out, e):
-        return aid * DOWN_CURRENT * (0.8 + 0.2 * out) * min(max((DOWN_TRIP - e) / 0.002, 0.0), 1.0)
-
-    def hold(e, m):
-        share = min(max((e - UP_TRIP) / 0.002, 0.0), 1.0)
-        return aid * share * min(max(-200e-6 * (m - 0.6), -100e-6), 100e-6)
+        return aid * pull_down_full(out) * clip((DOWN_TRIP - e) / 0.002)
 
     frequency = np.logspace(0, 6, 61)
     return {
@@ -72,19 +139,21 @@ def parameter_data(c1=4e-13, c_miller=1e-13, aided=True):
             "out": driver_out, "error": list(driver_error),
             "pull_up": [[pull_up(o, e) for e in driver_error] for o in driver_out],
             "pull_down": [[pull_down(o, e) for e in driver_error] for o in driver_out],
-            "up_trip": UP_TRIP, "down_trip": DOWN_TRIP, "up_start": UP_START, "down_start": DOWN_START,
-            "up_delay": UP_DELAY, "down_delay": DOWN_DELAY,
+            "up_trip": UP_TRIP, "down_trip": DOWN_TRIP,
             "up_node": "integrating", "down_node": "integrating",
+        },
+        "nodes": {
+            "up": node_data(up_static, up_share, pull_up_full, UP_TRIP + 0.1, UP_DELAY, aid),
+            "down": node_data(down_static, down_share, pull_down_full, DOWN_TRIP - 0.1, DOWN_DELAY, aid),
+        },
+        "holds": {
+            "rise": hold_data(up_share, UP_REST, UP_DRIVEN, aid),
+            "fall": hold_data(down_share, DOWN_REST, DOWN_DRIVEN, aid),
         },
         "output_stage": {
             "out": list(outs), "stage1": list(stage1),
             "m10": [[m10_current(o, s) for s in stage1] for o in outs],
             "m9": [M9 * (1 - 0.05 * (o - 0.85)) for o in outs],
-        },
-        "hold": {
-            "error": hold_error, "miller": list(miller),
-            "current": [[hold(e, m) for m in miller] for e in hold_error],
-            "miller_rest": 0.6,
         },
         "passives": {"cc": CC, "rz": RZ, "c1": c1, "c_miller": c_miller, "c_out": 2e-12},
         "offset": {"level": [0.2, 1.5], "systematic": [-1e-3, 1e-3]},
@@ -250,33 +319,39 @@ def test_hold_keeps_miller_on_a_rise(parameters):
     assert abs(trace.at(edge + 0.5e-6, trace.miller) - trace.at(edge, trace.miller)) < 0.05
 
 
-def test_hold_follows_the_pull_up_not_the_error(parameters):
+def test_hold_follows_its_enable_not_the_error(parameters):
     # miller held at 0.4 V, 0.2 V below the hold's centre, with no current in Rz
     channel = Channel(parameters, ladder=None)
     y = channel.guess(0.85)
     y[STAGE1] = y[MILLER] = 0.4
 
-    # pull-up node fully over while the error has already fallen back into the dead band
+    # rise enable fully open while the error has already fallen back into the dead band
     channel.stimulus = Stimulus([0.0], [y[OUT]])
-    y[channel.up] = 1.0
+    y[channel.rise] = 1.0
     f, _ = channel.evaluate(0.0, y)
     assert f[MILLER] == pytest.approx(40e-6, rel=1e-6)
 
-    # pull-up node still at rest although the error is far beyond the trip
+    # the fall enable half open, the rise enable shut although its node is driven far past the trip
+    y[channel.rise], y[channel.fall] = 0.0, 0.5
+    y[channel.up] = UP_DRIVEN
     channel.stimulus = Stimulus([0.0], [y[OUT] + 0.1])
-    y[channel.up] = 0.0
     f, _ = channel.evaluate(0.0, y)
-    assert abs(f[MILLER]) < 1e-12
+    assert f[MILLER] == pytest.approx(20e-6, rel=1e-6)
 
 
-@pytest.mark.parametrize("inp, up, down", [(0.85, 0.0, 0.0), (0.95, 0.7, 0.0), (0.7, 0.2, 0.8)])
-def test_jacobian_matches_differences(parameters, inp, up, down):
+@pytest.mark.parametrize("inp, up, down, rise, fall", [
+    (0.85, UP_REST, DOWN_REST, 0.02, 0.01),
+    (0.95, 1.8, 0.4, 0.3, 0.01),
+    (0.7, 2.9, 1.4, 0.05, 0.55),
+])
+def test_jacobian_matches_differences(parameters, inp, up, down, rise, fall):
     channel = Channel(parameters)
     channel.stimulus = Stimulus([0.0], [inp])
     y = channel.guess(0.85)
     y[[STAGE1, MILLER, OUT]] = [0.45, 0.55, 0.853]
     y[3:3 + channel.sections] = np.linspace(0.84, 0.8, channel.sections)
-    y[channel.up], y[channel.down] = up, down
+    y[channel.up], y[channel.down], y[channel.rise], y[channel.fall] = up, down, rise, fall
+    y[channel.up_sense], y[channel.down_sense] = 0.2, -0.1
     f, jacobian = channel.evaluate(0.0, y)
     for k in range(channel.size):
         step = 1e-7
@@ -292,7 +367,9 @@ def test_operating_point_carries_the_systematic_offset(parameters):
         point = channel.operating_point(level)
         assert point[2] == pytest.approx(level + shift, abs=1e-4)
         assert point[channel.far] == pytest.approx(point[2], abs=1e-9)
-        assert point[channel.up] < 1e-9 and point[channel.down] < 1e-9
+        assert point[channel.up] == pytest.approx(UP_REST, abs=1e-6)
+        assert point[channel.down] == pytest.approx(DOWN_REST, abs=1e-6)
+        assert point[channel.rise] == 0 and point[channel.fall] == 0
 
 
 def test_trips_from_driver_tables(parameters):
@@ -302,11 +379,11 @@ def test_trips_from_driver_tables(parameters):
     assert down_trip == pytest.approx(DOWN_TRIP - 0.002 * 1e-6 / (DOWN_CURRENT * 0.97), abs=1e-7)
 
 
-@pytest.mark.parametrize("jump, start, delay, final", [
-    (UP_TRIP + 0.1, UP_START, UP_DELAY, UP_CURRENT * (1.2 - 0.2 * 0.6)),
-    (DOWN_TRIP - 0.1, DOWN_START, DOWN_DELAY, DOWN_CURRENT * (0.8 + 0.2 * 0.6)),
+@pytest.mark.parametrize("jump, delay, final", [
+    (UP_TRIP + 0.1, UP_DELAY, UP_CURRENT * (1.2 - 0.2 * 0.6)),
+    (DOWN_TRIP - 0.1, DOWN_DELAY, DOWN_CURRENT * (0.8 + 0.2 * 0.6)),
 ])
-def test_driver_passes_its_start_and_delay(parameters, jump, start, delay, final):
+def test_driver_passes_half_current_at_its_delay(parameters, jump, delay, final):
     # out pinned at 0.6 V, inp stepped 100 mV beyond the trip as the delays are measured
     channel = Channel(parameters, ladder=None, load_capacitance=1.0)
     edge = 1e-6
@@ -314,139 +391,175 @@ def test_driver_passes_its_start_and_delay(parameters, jump, start, delay, final
                              max_step=1e-9)
     current = trace.pull_up if jump > 0 else trace.pull_down
     assert trace.at(edge + 1e-6, current) == pytest.approx(final, rel=0.01)
-    for share, instant in ((0.1, start), (0.5, delay)):
-        after = np.where(current >= share * final)[0][0]
-        crossing = np.interp(share * final, current[after - 1:after + 1], trace.time[after - 1:after + 1])
-        assert crossing - edge == pytest.approx(instant, rel=0.03)
+    after = np.where(current >= final / 2)[0][0]
+    crossing = np.interp(final / 2, current[after - 1:after + 1], trace.time[after - 1:after + 1])
+    assert crossing - edge == pytest.approx(delay, rel=0.03)
 
 
-def test_pull_up_lets_go_at_the_rate_of_its_underdrive(parameters):
-    # The node runs at a rate proportional to tanh(gm1 e/I) - tanh(gm1 e_trip/I). Starting and
-    # delay at 40 and 60 ns put the driver's 10% and 50% at node shares 0.41 + 0.59 x (0.1, 0.5),
-    # so the dead share is 0.41 and half current sits at 0.705 of the travel. Back from the
-    # rail, half current is reached after 0.295 / 0.705 of the delay times the drive ratio.
-    channel = Channel(parameters, ladder=None, load_capacitance=1.0)
-    edge, release = 1e-6, 2e-6
-    below = UP_TRIP - 0.005
-    trace = channel.simulate(Stimulus([0.0, edge, edge + 1e-12, release, release + 1e-12],
-                                      [0.6, 0.6, 0.6 + UP_TRIP + 0.1, 0.6 + UP_TRIP + 0.1, 0.6 + below]),
-                             release + 3e-6, max_step=2e-9)
+# Comparator nodes
 
-    def drive(e):
-        return math.tanh(GM1 * e / TAIL) - math.tanh(GM1 * UP_TRIP / TAIL)
-
-    dead = (40 / 60 * 0.5 - 0.1) / (0.9 - 40 / 60 * 0.5)
-    halfway = dead + 0.5 * (1 - dead)
-    # out rests 0.38 mV below 0.6 V, the systematic offset there
-    shift = 0.6 - trace.at(release, trace.out)
-    expected = UP_DELAY * (1 - halfway) / halfway * drive(UP_TRIP + 0.1 + shift) / -drive(below + shift)
-    current = trace.pull_up
-    full = trace.at(release, current)
-    after = np.where((trace.time > release) & (current <= full / 2))[0][0]
-    crossing = np.interp(full / 2, current[after:after - 2:-1], trace.time[after:after - 2:-1])
-    assert crossing - release == pytest.approx(expected, rel=0.05)
-    assert expected > 5 * UP_DELAY
+def up_node(capacitance=NODE_CAPACITANCE, delay=UP_DELAY, sloped=False):
+    data = node_data(up_static, up_share, lambda out: UP_CURRENT, UP_TRIP + 0.1, delay, 1.0)
+    top = 2 * capacitance if sloped else capacitance
+    return Node(data["voltage"], data["error"], data["net"], data["out"], data["driver"], [0.0, 3.3],
+                [capacitance, top], TAIL, GM1, data["step"], delay)
 
 
-# Proportional comparator node
+@pytest.mark.parametrize("error, expected", [(0.0, UP_REST), (UP_TRIP + SWING / 2, 2.0), (0.1, UP_DRIVEN)])
+def test_node_rests_at_its_static_voltage(error, expected):
+    assert up_node().rest(error) == pytest.approx(expected, abs=1e-9)
 
-GRADE = 0.05
+
+@pytest.mark.parametrize("sign, expected", [(1.0, 3.3), (-1.0, 0.0)])
+def test_node_pressed_on_either_rail_rests_there(sign, expected):
+    # a net current of one sign at every voltage presses the node onto that end of its axis
+    node = up_node()
+    rows, columns = node.net.rows, node.net.columns
+    node.net = Surface(rows, columns, [[sign * 1e-6] * len(columns)] * len(rows))
+    assert node.rest(0.0) == expected
 
 
-def graded_data():
-    """The pull-up on a diode-loaded node: its current grows over 50 mV past the trip."""
-    data = parameter_data()
-    drivers = data["drivers"]
-    drivers["up_node"] = "proportional"
-    drivers["pull_up"] = [[UP_CURRENT * (1.2 - 0.2 * out) * min(max((e - UP_TRIP) / GRADE, 0.0), 1.0)
-                           for e in drivers["error"]] for out in drivers["out"]]
+def test_node_moves_at_its_net_current_over_its_capacitance():
+    node = up_node()
+    v, u = 2.4, math.tanh(GM1 * (UP_TRIP + 0.1) / TAIL)
+    rate, _, _ = node.travel(v, u)
+    assert rate == pytest.approx(NODE_CONDUCTANCE * (UP_DRIVEN - v) / NODE_CAPACITANCE, rel=1e-9)
+
+
+def test_node_slopes_match_differences_with_a_sloped_capacitance():
+    # the capacitance doubles from 0 V to 3.3 V, so dv/dt carries its slope as well
+    node = up_node(capacitance=50e-15, sloped=True)
+    # shares of 0.095 and 0.102 stand for errors of 7.9 and 8.5 mV, where the static voltage moves
+    for v, u in ((2.4, 0.102), (1.2, 0.095), (2.9, -0.3)):
+        rate, rate_v, rate_u = node.travel(v, u)
+        step = 1e-7
+        assert (node.travel(v + step, u)[0] - rate) / step == pytest.approx(rate_v, rel=1e-3)
+        assert (node.travel(v, u + step)[0] - rate) / step == pytest.approx(rate_u, rel=1e-3, abs=1.0)
+        sense, sense_u, sense_error = node.sense(u, 0.01)
+        assert (node.sense(u, 0.01 + step)[0] - sense) / step == pytest.approx(sense_error, rel=1e-3)
+        assert sense_u == pytest.approx(-1 / node.lag)
+
+
+def test_sensed_share_stands_for_its_error():
+    node = up_node()
+    for error in (-0.05, 0.0, UP_TRIP, 0.2):
+        assert node.sensed(node.share(error)[0])[0] == pytest.approx(error, rel=1e-6, abs=1e-12)
+    # a share at the rail stands for an error far off the tables, not an infinite one
+    assert node.sensed(1.0)[0] == pytest.approx(math.atanh(comparators.SENSE_LIMIT) * TAIL / GM1)
+    assert node.sensed(-1.0)[0] == pytest.approx(-math.atanh(comparators.SENSE_LIMIT) * TAIL / GM1)
+
+
+def test_mirror_lag_of_a_fast_node():
+    # A node of 0.1 fF sits at its static voltage, so the driver reaches half its current where the
+    # sensed share passes that of trip + 1 mV: t = lag ln(u_step / (u_step - u_half)).
+    delay = 50e-9
+    node = up_node(capacitance=0.1e-15, delay=delay)
+    step, half = math.tanh(GM1 * (UP_TRIP + 0.1) / TAIL), math.tanh(GM1 * (UP_TRIP + 1e-3) / TAIL)
+    assert node.lag == pytest.approx(delay / math.log(step / (step - half)), rel=0.02)
+
+
+def test_mirror_lag_held_at_its_bound_when_the_node_alone_is_late():
+    # the node alone needs 50 ns x ln 2 = 34.7 ns to half current, longer than a 20 ns delay
+    assert up_node(delay=20e-9).lag == comparators.FIT_LOW
+    assert up_node(delay=60e-9).lag > 1e-9
+
+
+# Hold enables
+
+def enable(data):
+    return Enable(data["voltage"], data["set"], data["kept"], data["share"], data["miller"], data["current"],
+                  data["time"], data["node"], data["release"], data["engage"], data["hang"])
+
+
+@pytest.mark.parametrize("share, rest, driven", [(up_share, UP_REST, UP_DRIVEN), (down_share, DOWN_REST, DOWN_DRIVEN)])
+def test_enable_lag_and_hang_from_the_block_step(share, rest, driven):
+    # the node jumps to full drive: s = 1 - exp(-t / lag), half at lag ln 2; and back to rest:
+    # s = 1 / (1 + t / hang), a tenth at 9 hang
+    found = enable(hold_data(share, rest, driven, 1.0))
+    assert found.lag == pytest.approx(HOLD_LAG, rel=0.01)
+    assert found.hang == pytest.approx(HOLD_HANG, rel=0.01)
+
+
+def test_enable_lets_go_as_one_over_time():
+    found = enable(hold_data(up_share, UP_REST, UP_DRIVEN, 1.0))
+    for s in (1.0, 0.3, 0.01):
+        rate, rate_s, rate_v = found.travel(s, UP_REST)
+        assert rate == pytest.approx(-s * s / found.hang, rel=1e-9)
+        assert rate_s == pytest.approx(-2 * s / found.hang, rel=1e-9)
+    rate, _, _ = found.travel(0.2, 2.0)
+    assert rate == pytest.approx((0.5 - 0.2) / found.lag, rel=1e-9)
+
+
+def latch_data():
+    # set only below 1.2 V, kept wherever the driver conducts
+    data = hold_data(up_share, UP_REST, UP_DRIVEN, 1.0)
+    data["set"] = [1.0 if v < 1.2 else 0.0 for v in data["voltage"]]
     return data
 
 
-@pytest.fixture(scope="module")
-def graded():
-    return check(graded_data())
+@pytest.mark.parametrize("s, expected", [(0.0, 0.0), (KEEP_SHARE / 2, 0.25), (0.5, 0.5), (1.0, 0.5)])
+def test_latched_enable_asks_for_the_kept_share_once_it_holds(s, expected):
+    found = enable(latch_data())
+    assert found.target(2.0, s)[0] == pytest.approx(expected, rel=1e-9)
+    # at full drive the set share wins whatever the enable holds
+    assert found.target(1.0, s)[0] == pytest.approx(1.0)
 
 
-# The 100 mV step past the trip is held at the table's 0.1 V, and half of the full current is
-# reached at 32.5 mV, so the lag is 60 ns / ln(1 / 0.675) = 152.7 ns.
-GRADED_LAG = UP_DELAY / math.log(1 / (1 - (UP_TRIP + GRADE / 2) / 0.1))
+def run_enable(found, times, voltages, end):
+    class OnNode:
+        mass = np.eye(1)
+
+        def evaluate(self, t, y):
+            rate, rate_s, _ = found.travel(y[0], float(np.interp(t, times, voltages)))
+            return np.array([rate]), np.array([[rate_s]])
+
+    return integrate(OnNode(), [0.0], 0.0, end, [1e-4], 5e-9, 1e-11, 100000, times)
 
 
-def test_proportional_lag_from_the_delay(graded):
-    channel = Channel(graded)
-    assert channel.pull_up.proportional and not channel.pull_down.proportional
-    assert channel.pull_up.lag == pytest.approx(GRADED_LAG, rel=1e-6)
-    assert GRADED_LAG == pytest.approx(152.7e-9, rel=1e-3)
+def test_latch_holds_only_after_a_full_drive():
+    found = enable(latch_data())
+    # driven to 1.0 V, then back to 2.0 V where the driver still conducts: kept at half
+    time, states = run_enable(found, [0.0, 1e-9, 1e-6, 1.001e-6, 3e-6], [3.0, 1.0, 1.0, 2.0, 2.0], 3e-6)
+    assert states[-1, 0] == pytest.approx(0.5, abs=1e-3)
+    # driven only to 2.0 V, it never sets
+    time, states = run_enable(found, [0.0, 1e-9, 3e-6], [3.0, 2.0, 2.0], 3e-6)
+    assert np.max(states[:, 0]) == 0
 
 
-def test_proportional_node_follows_a_step_through_its_lag(graded):
-    # out pinned at 0.6 V, inp stepped 100 mV past the trip: the node runs to the held 0.1 V
-    # along 1 - exp(-t / lag), and the driver ends at its static table current
-    channel = Channel(graded, ladder=None, load_capacitance=1.0)
-    edge = 1e-6
-    trace = channel.simulate(Stimulus([0.0, edge, edge + 1e-12], [0.6, 0.6, 0.6 + UP_TRIP + 0.1]), edge + 1.5e-6,
-                             max_step=1e-9)
-    node = trace.states[:, channel.up]
-    rest = trace.at(edge, node)
-    for multiple in (0.5, 1.0, 2.0):
-        expected = rest + (0.1 - rest) * (1 - math.exp(-multiple))
-        assert trace.at(edge + multiple * GRADED_LAG, node) == pytest.approx(expected, abs=0.3e-3)
-
-    final = UP_CURRENT * (1.2 - 0.2 * 0.6)
-    current = trace.pull_up
-    assert trace.at(edge + 1.5e-6, current) == pytest.approx(final, rel=0.01)
-    after = np.where(current >= final / 2)[0][0]
-    crossing = np.interp(final / 2, current[after - 1:after + 1], trace.time[after - 1:after + 1])
-    assert crossing - edge == pytest.approx(UP_DELAY, rel=0.03)
+@pytest.mark.parametrize("s, v", [(0.9, 2.2), (0.2, 2.2), (0.9, UP_REST), (0.0, 1.8)])
+def test_enable_held_target_is_the_exact_solution(s, v):
+    # against small steps of ds/dt on either branch: falling to a share of 0.3, to none, and rising
+    found = enable(hold_data(up_share, UP_REST, UP_DRIVEN, 1.0))
+    aim, time = found.target(v, s)[0], 200e-9
+    steps = 200000
+    share = s
+    for _ in range(steps):
+        share += found.travel(share, v)[0] * time / steps
+    assert found.held(s, aim, time) == pytest.approx(share, rel=1e-3, abs=1e-6)
 
 
-def test_proportional_node_sources_only_past_its_trip(graded):
-    # a step the other way leaves the pull-up off, and past the trip it sources into out
-    channel = Channel(graded, ladder=None, load_capacitance=1.0)
-    edge = 1e-6
-    trace = channel.simulate(Stimulus([0.0, edge, edge + 1e-12], [0.6, 0.6, 0.6 - UP_TRIP - 0.1]), edge + 1e-6,
-                             max_step=1e-9)
-    assert trace.at(edge + 1e-6, trace.states[:, channel.up]) == pytest.approx(-0.1, abs=0.5e-3)
-    assert np.max(trace.pull_up) < 1e-12
-
-    y = channel.guess(0.6)
-    channel.stimulus = Stimulus([0.0], [y[OUT]])
-    f_rest, _ = channel.evaluate(0.0, y)
-    y[channel.up] = UP_TRIP + GRADE / 2
-    f, _ = channel.evaluate(0.0, y)
-    assert f[OUT] - f_rest[OUT] == pytest.approx(UP_CURRENT * (1.2 - 0.2 * y[OUT]) / 2, rel=1e-3)
+@pytest.mark.parametrize("rising, root", [(True, 3e-8), (False, 3e-8), (True, 2e-6), (False, 4e-10)])
+def test_bisection_finds_a_root_either_way(rising, root):
+    sign = 1 if rising else -1
+    assert comparators._bisect(lambda x: sign * math.log(x / root), rising) == pytest.approx(root, rel=1e-4)
 
 
-def test_hold_follows_the_proportional_node(graded):
-    # miller 0.2 V below the hold's centre, the node past the trip while the error is back at zero
-    channel = Channel(graded, ladder=None)
-    y = channel.guess(0.85)
-    y[STAGE1] = y[MILLER] = 0.4
-    channel.stimulus = Stimulus([0.0], [y[OUT]])
-    y[channel.up] = 0.1
-    f, _ = channel.evaluate(0.0, y)
-    assert f[MILLER] == pytest.approx(40e-6, rel=1e-6)
-    y[channel.up] = 0.0
-    f, _ = channel.evaluate(0.0, y)
-    assert abs(f[MILLER]) < 1e-12
+@pytest.mark.parametrize("rising, root, bound", [
+    (True, 1e-13, comparators.FIT_LOW), (True, 1e-3, comparators.FIT_HIGH),
+    (False, 1e-13, comparators.FIT_LOW), (False, 1e-3, comparators.FIT_HIGH),
+])
+def test_bisection_without_a_root_holds_at_a_bound(rising, root, bound):
+    sign = 1 if rising else -1
+    assert comparators._bisect(lambda x: sign * math.log(x / root), rising) == bound
 
 
-@pytest.mark.parametrize("up", [-0.02, 0.02, 0.08])
-def test_proportional_jacobian_matches_differences(graded, up):
-    channel = Channel(graded)
-    channel.stimulus = Stimulus([0.0], [0.9])
-    y = channel.guess(0.85)
-    y[[STAGE1, MILLER, OUT]] = [0.45, 0.55, 0.853]
-    y[3:3 + channel.sections] = np.linspace(0.84, 0.8, channel.sections)
-    y[channel.up], y[channel.down] = up, 0.3
-    f, jacobian = channel.evaluate(0.0, y)
-    for k in range(channel.size):
-        step = 1e-7
-        shifted = y.copy()
-        shifted[k] += step
-        column = (channel.evaluate(0.0, shifted)[0] - f) / step
-        assert column == pytest.approx(jacobian[:, k], rel=1e-3, abs=1e-9)
+@pytest.mark.parametrize("s, v", [(0.02, 2.0), (0.3, 2.0), (0.8, 1.1), (0.6, 2.2)])
+def test_enable_slopes_match_differences(s, v):
+    found = enable(latch_data())
+    rate, rate_s, rate_v = found.travel(s, v)
+    step = 1e-7
+    assert (found.travel(s + step, v)[0] - rate) / step == pytest.approx(rate_s, rel=1e-3)
+    assert (found.travel(s, v + step)[0] - rate) / step == pytest.approx(rate_v, rel=1e-3, abs=1e-3)
 
 
 def test_settle_rise_and_fall_are_between_ideal_and_slew(parameters):
@@ -497,9 +610,18 @@ def test_upper_records_are_in_the_channel_volts(upper, tmp_path):
     assert np.max(rows["inp_v"]) == pytest.approx(3.1)
     assert "m10p_ma" in rows.dtype.names
 
-    # the channel's pull-down carries the frame's pull-up
+    # the channel's pull-down carries the frame's pull-up, and its down_gate is the frame's up node
     assert np.max(rows["pull_down_ma"]) == pytest.approx(np.max(trace.pull_up) * 1e3, rel=1e-3)
     assert np.max(rows["pull_up_ma"]) == pytest.approx(np.max(trace.pull_down) * 1e3, rel=1e-3)
+    assert rows["down_gate_v"][0] == pytest.approx(3.3 - UP_REST, abs=1e-4)
+    assert rows["up_gate_v"][0] == pytest.approx(3.3 - DOWN_REST, abs=1e-4)
+
+    # the channel's rise is the frame's fall, so its rise share is the frame's fall enable
+    rise = trace.time < 50e-6
+    assert np.max(rows["rise_share"][rise]) == pytest.approx(np.max(trace.states[rise, trace.channel.fall]), abs=1e-5)
+    assert np.max(rows["fall_share"][~rise]) == pytest.approx(np.max(trace.states[~rise, trace.channel.rise]), abs=1e-5)
+    assert np.max(rows["rise_share"][rise]) > 0.5
+    assert np.max(np.abs(rows["hold_ua"])) == pytest.approx(np.max(np.abs(trace.hold)) * 1e6, rel=1e-3)
 
     path = tmp_path / "model_lines.csv"
     write_lines(path, [0.2, 1.5], [-1e-3, 1e-3], [0.4e-3, -0.2e-3], upper)
@@ -706,7 +828,21 @@ def break_data(change):
 
 @pytest.mark.parametrize("change, key", [
     (lambda d: d["passives"].pop("cc"), "passives.cc"),
-    (lambda d: d.pop("hold"), "hold"),
+    (lambda d: d.pop("nodes"), "nodes: missing"),
+    (lambda d: d["nodes"].pop("down"), "nodes.down: missing"),
+    (lambda d: d["nodes"]["up"].pop("delay"), "nodes.up.delay: missing"),
+    (lambda d: d["nodes"]["up"]["net"][3].pop(), r"nodes.up.net\[3\]"),
+    (lambda d: d["nodes"]["up"].update(step=-0.1), "nodes.up.step"),
+    (lambda d: d["nodes"]["down"]["capacitance"].__setitem__(2, 0.0), "nodes.down.capacitance"),
+    (lambda d: d["nodes"]["up"].update(net=[[-x for x in row] for row in d["nodes"]["up"]["net"]]), "nodes.up.net"),
+    (lambda d: d["nodes"]["down"]["driver"][1].__setitem__(9, -1e-3), "nodes.down.driver"),
+    (lambda d: d["holds"].pop("rise"), "holds.rise: missing"),
+    (lambda d: d["holds"]["rise"]["set"].__setitem__(5, 1.5), "holds.rise.set"),
+    (lambda d: d["holds"]["fall"]["share"].reverse(), "holds.fall.share"),
+    (lambda d: d["holds"]["rise"]["node"].pop(), "holds.rise.node"),
+    (lambda d: d["holds"]["rise"].update(engage=2e-6), "holds.rise.engage"),
+    (lambda d: d["holds"]["fall"]["time"].__setitem__(-1, 1.6e-6), "holds.fall.time"),
+    (lambda d: d["holds"]["fall"].update(hang="135n"), "holds.fall.hang"),
     (lambda d: d["first_stage"]["current"].pop(), "first_stage.current"),
     (lambda d: d["output_stage"]["m10"].pop(), "output_stage.m10"),
     (lambda d: d["drivers"]["pull_up"][1].pop(), r"drivers.pull_up\[1\]"),
@@ -715,7 +851,7 @@ def break_data(change):
     (lambda d: d["output_stage"]["m9"].__setitem__(3, None), r"output_stage.m9\[3\]"),
     (lambda d: d["first_stage"].update(gm1=float("nan")), "first_stage.gm1"),
     (lambda d: d["noise"]["density"].__setitem__(5, float("inf")), r"noise.density\[5\]"),
-    (lambda d: d["hold"]["current"][2].__setitem__(4, float("nan")), r"hold.current\[2\]\[4\]"),
+    (lambda d: d["holds"]["fall"]["current"][2].__setitem__(4, float("nan")), r"holds.fall.current\[2\]\[4\]"),
     (lambda d: d["output_stage"]["stage1"].reverse(), "output_stage.stage1"),
     (lambda d: d["drivers"]["error"].__setitem__(10, d["drivers"]["error"][9]), "drivers.error"),
     (lambda d: d["passives"].update(cc=-5e-12), "passives.cc"),

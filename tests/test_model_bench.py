@@ -264,52 +264,303 @@ def test_uneven_nested_sweep_fails(tmp_path):
         model_bench.drivers(tmp_path)
 
 
-# Comparator delays
+# Comparator steps
 
-def write_step(folder, side, delay, lag, frame=LOW):
-    time = sweep(0, 350e-9, 2e-9)
-    level = 0.107 if side == "up" else -0.128
-    drive = np.interp(time, [0, 20e-9, 21e-9, 1], [0, 0, level, level])
-    start = 20.5e-9 + delay
+def write_step(folder, side, delay, lag, engage=60e-9, hang=40e-9, frame=LOW, level=None, hold_scale=20e-6):
+    """Step 100 mV past the trip at 20 ns and back at 1.52 us: the driver rises after its delay, the
+    hold's half current comes at engage and it falls as 1 / (1 + t / hang) once the input returns."""
+    time = sweep(0, 3.5e-6, 0.5e-9)
+    if level is None:
+        level = 0.107 if side == "up" else -0.128
+    drive = np.interp(time, [0, 20e-9, 21e-9, 1.52e-6, 1.521e-6, 1], [0, 0, level, level, 0, 0])
+    on, back = 20.5e-9, 1.5205e-6
+    start = on + delay
     current = np.where(time > start, 0.8e-3 * (1 - np.exp(-(time - start) / lag)), 0.0)
-    column = frame.pull_up if side == "up" else frame.pull_down
-    write_table(folder / f"model_step_{side}.txt", ["time", frame.dac, frame.out, column],
-                [time, 0.85 + drive, np.full_like(time, 0.85), current])
+    current = np.where(time > back + 20e-9, current * np.exp(-(time - back - 20e-9) / 20e-9), current)
+    hold = hold_scale * np.clip((time - on) / (2 * engage), 0, 1)
+    hold = np.where(time > back, hold_scale / (1 + (time - back) / hang), hold)
+    node = np.where((time > on) & (time < back), 1.0, 3.0)
+    write_table(folder / f"model_step_{side}.txt", ["time", frame.dac, frame.out, frame.driver(side), "i(vmiller)",
+                                                     frame.gate(side)],
+                [time, 0.85 + drive, np.full_like(time, 0.85), current, -hold, node])
 
 
-def test_delays_from_step_to_half_current(tmp_path):
-    write_step(tmp_path, "up", 50e-9, 30e-9)
-    write_step(tmp_path, "down", 80e-9, 20e-9)
-    found = model_bench.delays(tmp_path)
-    assert found["up_delay"] == pytest.approx(50e-9 + 30e-9 * math.log(2), abs=0.5e-9)
-    assert found["down_delay"] == pytest.approx(80e-9 + 20e-9 * math.log(2), abs=0.5e-9)
-    assert found["up_start"] == pytest.approx(50e-9 + 30e-9 * math.log(1 / 0.9), abs=0.5e-9)
-    assert found["down_start"] == pytest.approx(80e-9 + 20e-9 * math.log(1 / 0.9), abs=0.5e-9)
+def write_steps(folder, frame=LOW):
+    write_step(folder, "up", 50e-9, 30e-9, frame=frame)
+    write_step(folder, "down", 80e-9, 20e-9, engage=90e-9, hang=15e-9, frame=frame)
 
 
-def test_upper_delays_take_each_driver_from_its_own_step(tmp_path):
-    # the frame's up step is the upper channel's fall, which its pull-down answers
-    write_step(tmp_path, "up", 50e-9, 30e-9, HIGH)
-    write_step(tmp_path, "down", 80e-9, 20e-9, HIGH)
-    assert "vpull_down#branch" in (tmp_path / "model_step_up.txt").read_text().split("\n")[0]
-    found = model_bench.delays(tmp_path, HIGH)
-    assert found["up_delay"] == pytest.approx(50e-9 + 30e-9 * math.log(2), abs=0.5e-9)
-    assert found["down_delay"] == pytest.approx(80e-9 + 20e-9 * math.log(2), abs=0.5e-9)
+def test_steps_give_delay_engage_and_hang(tmp_path):
+    write_steps(tmp_path)
+    found = model_bench.steps(tmp_path)
+    up, down = found["up"], found["down"]
+    assert up["delay"] == pytest.approx(50e-9 + 30e-9 * math.log(2), abs=0.5e-9)
+    assert down["delay"] == pytest.approx(80e-9 + 20e-9 * math.log(2), abs=0.5e-9)
+    assert up["engage"] == pytest.approx(60e-9, abs=0.5e-9)
+    assert down["engage"] == pytest.approx(90e-9, abs=0.5e-9)
+    # 1 / (1 + t / hang) falls to a tenth at 9 hang
+    assert up["hang"] == pytest.approx(9 * 40e-9, abs=1e-9)
+    assert down["hang"] == pytest.approx(9 * 15e-9, abs=1e-9)
+    assert up["release"] == pytest.approx(1.5e-6, abs=1e-9)
+    assert up["step"] == pytest.approx(0.107) and down["step"] == pytest.approx(-0.128)
+
+    # the node's voltage from the sample before the step on
+    assert up["time"][0] <= 0 < up["time"][1]
+    assert up["node"][0] == 3.0 and min(up["node"]) == 1.0
+    assert len(up["time"]) == len(up["node"])
 
 
-def test_step_the_wrong_way_fails(tmp_path):
-    write_step(tmp_path, "up", 50e-9, 30e-9)
-    write_step(tmp_path, "down", 80e-9, 20e-9)
-    shutil.copy(tmp_path / "model_step_down.txt", tmp_path / "model_step_up.txt")
-    with pytest.raises(BenchError):
-        model_bench.delays(tmp_path)
+def test_upper_steps_take_each_driver_and_node_from_its_own_step(tmp_path):
+    # the frame's up step is the upper channel's fall, which its pull-down and down_gate answer
+    write_steps(tmp_path, HIGH)
+    header = (tmp_path / "model_step_up.txt").read_text().split("\n")[0]
+    assert "vpull_down#branch" in header and "v(vdd,xcore.down_gate)" in header
+    found = model_bench.steps(tmp_path, HIGH)
+    assert found["up"]["delay"] == pytest.approx(50e-9 + 30e-9 * math.log(2), abs=0.5e-9)
+    assert found["down"]["hang"] == pytest.approx(9 * 15e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("side, level", [("up", -0.1), ("down", 0.1)])
+def test_step_the_wrong_way_fails(tmp_path, side, level):
+    write_steps(tmp_path)
+    write_step(tmp_path, side, 50e-9, 30e-9, level=level)
+    with pytest.raises(BenchError, match="wrong way"):
+        model_bench.steps(tmp_path)
 
 
 def test_driver_that_never_turns_on_fails(tmp_path):
-    write_step(tmp_path, "up", 400e-9, 30e-9)
-    write_step(tmp_path, "down", 80e-9, 20e-9)
+    write_steps(tmp_path)
+    write_step(tmp_path, "up", 1.6e-6, 30e-9)
     with pytest.raises(BenchError, match="never turned on"):
-        model_bench.delays(tmp_path)
+        model_bench.steps(tmp_path)
+
+
+def test_hold_that_never_engages_fails(tmp_path):
+    write_steps(tmp_path)
+    write_step(tmp_path, "down", 80e-9, 20e-9, hold_scale=1e-9)
+    with pytest.raises(BenchError, match="never engaged"):
+        model_bench.steps(tmp_path)
+
+
+def test_hold_that_never_lets_go_fails(tmp_path):
+    # 1 / (1 + t / 1 us) is still above a tenth when the run ends 2 us after the return
+    write_steps(tmp_path)
+    write_step(tmp_path, "up", 50e-9, 30e-9, hang=1e-6)
+    with pytest.raises(BenchError, match="release"):
+        model_bench.steps(tmp_path)
+
+
+def test_step_without_the_node_fails(tmp_path):
+    write_steps(tmp_path)
+    path = tmp_path / "model_step_up.txt"
+    path.write_text(path.read_text().replace("v(xcore.up_gate)", "v(xcore.gate)"))
+    with pytest.raises(BenchError, match="lacks v\\(xcore.up_gate\\)"):
+        model_bench.steps(tmp_path)
+
+
+# Comparator nodes
+
+NODE_VOLTAGES = sweep(0, 3.3, 0.05)
+COARSE_ERRORS = sweep(-0.3, 0.3, 10e-3)
+
+
+def node_net(error, v, side):
+    """2 uS towards a static voltage that crosses from rest to driven over 2 mV past the trip."""
+    if side == "up":
+        static = 3.0 - 2.0 * np.clip((error - 7.3e-3) / 2e-3, 0, 1)
+    else:
+        static = 0.1 + 2.2 * np.clip((-29e-3 - error) / 2e-3, 0, 1)
+    return 2e-6 * (static - v)
+
+
+def node_driver(v, out, side):
+    share = np.clip(2.5 - v, 0, 1) if side == "up" else np.clip(v - 0.8, 0, 1)
+    return 0.8e-3 * (1.2 - 0.2 * out) * share
+
+
+def node_capacitance(v):
+    return 60e-15 + 10e-15 * v
+
+
+def write_node(folder, side, frame=LOW, capacitance=node_capacitance):
+    fine = sweep(5.3e-3, 12.4e-3, 0.25e-3) if side == "up" else sweep(-34e-3, -26.9e-3, 0.25e-3)
+    for part, errors in (("coarse", COARSE_ERRORS), ("fine", fine)):
+        inner, outer = nested(errors, NODE_VOLTAGES)
+        write_table(folder / f"model_node_{side}_{part}.txt", ["v-sweep", frame.force(side), f"i(vforce_{side})"],
+                    [inner, outer, node_net(inner, outer, side)])
+    outs = sweep(0.1, 1.7, 0.2)
+    inner, outer = nested(NODE_VOLTAGES, outs)
+    write_table(folder / f"model_node_{side}_drive.txt", ["v-sweep", frame.out, frame.driver(side)],
+                [inner, outer, node_driver(inner, outer, side)])
+    levels = sweep(0, 3.2, 0.1)
+    lines = ["node capacitance"] + [f"{level:g} {capacitance(level):.6E}" for level in levels]
+    (folder / f"model_node_{side}_ac.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_nodes(folder, frame=LOW):
+    write_node(folder, "up", frame)
+    write_node(folder, "down", frame)
+
+
+@pytest.mark.parametrize("frame", [LOW, HIGH])
+def test_node_tables_are_voltage_by_error(tmp_path, frame):
+    write_nodes(tmp_path, frame)
+    found = model_bench.nodes(tmp_path, frame)
+    for side in ("up", "down"):
+        table = found[side]
+        voltage, error = np.array(table["voltage"]), np.array(table["error"])
+        assert voltage == pytest.approx(NODE_VOLTAGES)
+        assert np.all(np.diff(error) > 0)
+        # the coarse points inside the fine window give way to it
+        assert np.count_nonzero(np.abs(error - (9e-3 if side == "up" else -30e-3)) < 4e-3) > 20
+        for row, v in enumerate(voltage):
+            assert table["net"][row] == pytest.approx(node_net(error, v, side), rel=1e-6, abs=1e-15)
+        for row, out in enumerate(table["out"]):
+            assert table["driver"][row] == pytest.approx(node_driver(voltage, out, side), rel=1e-6, abs=1e-15)
+        assert table["capacitance"] == pytest.approx(node_capacitance(np.array(table["levels"])), rel=1e-6)
+
+
+def test_node_fine_window_on_other_voltages_fails(tmp_path):
+    write_nodes(tmp_path)
+    path = tmp_path / "model_node_down_fine.txt"
+    errors = sweep(-34e-3, -26.9e-3, 0.25e-3)
+    inner, outer = nested(errors, NODE_VOLTAGES + 0.01)
+    write_table(path, ["v-sweep", LOW.force("down"), "i(vforce_down)"], [inner, outer, node_net(inner, outer, "down")])
+    with pytest.raises(BenchError, match="differ"):
+        model_bench.nodes(tmp_path)
+
+
+def test_node_capacitance_that_is_not_positive_fails(tmp_path):
+    write_nodes(tmp_path)
+    write_node(tmp_path, "up", capacitance=lambda v: 60e-15 - 40e-15 * v)
+    with pytest.raises(BenchError, match="not positive"):
+        model_bench.nodes(tmp_path)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "empty"),
+    ("node capacitance\n0 6.0E-14\n0.1 6.1E-14 7\n", "row 3"),
+    ("node capacitance\n0 6.0E-14\n0.1 Error\n", "row 3"),
+    ("level capacitance\n0 6.0E-14\n0.1 6.1E-14\n", "lacks node"),
+])
+def test_garbled_node_capacitance_fails(tmp_path, text, match):
+    write_nodes(tmp_path)
+    (tmp_path / "model_node_down_ac.txt").write_text(text)
+    with pytest.raises(BenchError, match=match):
+        model_bench.nodes(tmp_path)
+
+
+def test_missing_node_table_fails(tmp_path):
+    write_nodes(tmp_path)
+    (tmp_path / "model_node_up_drive.txt").unlink()
+    with pytest.raises(BenchError, match="cannot read"):
+        model_bench.nodes(tmp_path)
+
+
+# Holds
+
+MILLER = sweep(REST - 0.3, REST + 0.3, 0.01)
+
+
+def open_share(v, edge):
+    """The rise's enable opens as its node falls below 2.5 V, the fall's as its node rises past 0.8 V."""
+    return np.clip(2.5 - v, 0, 1) if edge == "rise" else np.clip(v - 0.8, 0, 1)
+
+
+def pair_current(share, miller):
+    return share * np.clip(-4e-4 * (miller - REST), -20e-6, 20e-6)
+
+
+def write_hold(folder, edge, frame=LOW, latch=False, kept_voltages=None):
+    """From rest towards the driver, miller swept inside; the way back at the kept end. A latch is set
+    only below 1.2 V (rise) or above 2.1 V (fall), kept while its driver conducts, and latches by
+    itself as miller is swept towards the kept end."""
+    side = "up" if edge == "rise" else "down"
+    voltages = NODE_VOLTAGES[::-1] if edge == "rise" else NODE_VOLTAGES
+    going = open_share(voltages, edge)
+    if latch:
+        going = np.where(voltages < 1.2, 1.0, 0.0) if edge == "rise" else np.where(voltages > 2.1, 1.0, 0.0)
+    rows = []
+    for v, share in zip(voltages, going):
+        row = pair_current(share, MILLER)
+        if latch and share == 0 and open_share(v, edge) > 0:
+            row = np.where(MILLER > REST + 0.1, pair_current(open_share(v, edge), MILLER), row)
+        rows.append(row)
+    inner, outer = nested(MILLER, voltages)
+    write_table(folder / f"model_hold_{edge}.txt", ["v-sweep", frame.force(side), "i(vmiller)"],
+                [inner, outer, np.concatenate(rows)])
+    back = voltages[::-1] if kept_voltages is None else kept_voltages
+    write_table(folder / f"model_hold_{edge}_kept.txt", ["v-sweep", "i(vmiller)"],
+                [back, pair_current(open_share(back, edge), REST + 0.3)])
+
+
+def write_holds(folder, frame=LOW, latch=False):
+    write_hold(folder, "rise", frame, latch)
+    write_hold(folder, "fall", frame, latch)
+
+
+@pytest.mark.parametrize("frame", [LOW, HIGH])
+def test_hold_tables_by_share_and_miller(tmp_path, frame):
+    # the rise's node is swept down from rest and the fall's up, and both come out on a rising axis
+    write_holds(tmp_path, frame)
+    found = model_bench.holds(tmp_path, frame)
+    for edge in ("rise", "fall"):
+        table = found[edge]
+        voltage = np.array(table["voltage"])
+        assert voltage == pytest.approx(NODE_VOLTAGES)
+        assert table["set"] == pytest.approx(open_share(voltage, edge), abs=1e-9)
+        assert table["kept"] == pytest.approx(open_share(voltage, edge), abs=1e-9)
+        assert table["miller"] == pytest.approx(MILLER)
+        shares = np.array(table["share"])
+        assert shares[0] == 0 and shares[-1] == pytest.approx(1.0) and np.all(np.diff(shares) > 0)
+        assert len(shares) == 21
+        for share, row in zip(shares, table["current"]):
+            assert row == pytest.approx(pair_current(share, MILLER), rel=1e-6, abs=1e-15)
+
+
+def test_latched_rows_are_left_out(tmp_path):
+    # rows where only the kept end carries current hold a latch that miller set, not a share of the tail
+    write_holds(tmp_path, latch=True)
+    found = model_bench.holds(tmp_path)
+    for edge in ("rise", "fall"):
+        table = found[edge]
+        assert table["share"] == pytest.approx([0.0, 1.0])
+        assert table["current"][0] == pytest.approx(np.zeros(len(MILLER)))
+        voltage = np.array(table["voltage"])
+        assert table["kept"] == pytest.approx(open_share(voltage, edge), abs=1e-9)
+        assert max(table["set"]) == 1 and min(table["set"]) == 0
+        assert sum(table["set"]) < sum(table["kept"])
+
+
+def test_kept_sweep_on_other_voltages_fails(tmp_path):
+    write_holds(tmp_path)
+    write_hold(tmp_path, "fall", kept_voltages=NODE_VOLTAGES)
+    with pytest.raises(BenchError, match="on the way back"):
+        model_bench.holds(tmp_path)
+
+
+def test_hold_that_never_opens_fails(tmp_path):
+    write_holds(tmp_path)
+    inner, outer = nested(MILLER, NODE_VOLTAGES)
+    write_table(tmp_path / "model_hold_fall.txt", ["v-sweep", LOW.force("down"), "i(vmiller)"],
+                [inner, outer, np.zeros_like(inner)])
+    with pytest.raises(BenchError, match="never carries"):
+        model_bench.holds(tmp_path)
+
+
+def test_missing_kept_sweep_fails(tmp_path):
+    write_holds(tmp_path)
+    (tmp_path / "model_hold_rise_kept.txt").unlink()
+    with pytest.raises(BenchError, match="cannot read"):
+        model_bench.holds(tmp_path)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([2e-6, -20e-6, 5e-10, 10e-6], [0.1, 1.0, 0.0, 0.5]),
+    ([10e-6, 5e-10, -20e-6, 2e-6], [0.5, 0.0, 1.0, 0.1]),
+])
+def test_shares_of_the_largest_in_either_order(values, expected):
+    assert model_bench.shares(values, "test") == pytest.approx(expected)
 
 
 # Output stage
@@ -364,29 +615,6 @@ def test_upper_output_stage_takes_m10p_from_vdd_source(tmp_path):
     assert tables["m9"] == pytest.approx(m9(outs), rel=1e-6)
     with pytest.raises(BenchError, match="lacks"):
         model_bench.output_stage(tmp_path, LOW)
-
-
-# Hold
-
-def hold_current(error, miller):
-    enable = 1 / (1 + np.exp(-(error - 7.3e-3) / SWITCH_WIDTH))
-    return enable * 2e-4 * (0.62 - miller) + 1e-12
-
-
-@pytest.mark.parametrize("frame", [LOW, HIGH])
-def test_hold_table_is_error_by_miller(tmp_path, frame):
-    miller = sweep(REST - 0.5, REST + 0.5, 0.1)
-    for part, errors in (("coarse", sweep(-0.1, 0.1, 20e-3)), ("up", sweep(5e-3, 12e-3, 0.5e-3))):
-        inner, outer = nested(miller, errors)
-        write_table(tmp_path / f"model_hold_{part}.txt", ["v-sweep", frame.dac, frame.out, "i(vmiller)"],
-                    [inner, 0.85 + outer, np.full_like(inner, 0.85), hold_current(outer, inner)])
-    tables = model_bench.hold(tmp_path, 0.58, frame)
-    error = np.array(tables["error"])
-    assert tables["miller"] == pytest.approx(miller)
-    assert len(tables["current"]) == len(error) and len(tables["current"][0]) == len(miller)
-    for row, value in enumerate(error):
-        assert tables["current"][row] == pytest.approx(hold_current(value, miller), rel=1e-6, abs=1e-12)
-    assert tables["miller_rest"] == 0.58
 
 
 # Passives from the four small-signal runs
@@ -449,17 +677,13 @@ def test_complex_column_read_as_pair(tmp_path):
 
 # Closed loop
 
-def test_upper_offset_and_miller_below_vdd(tmp_path):
+def test_upper_offset_below_vdd(tmp_path):
     level = sweep(0.2, 1.5, 0.05)
     write_table(tmp_path / "model_offset.txt", ["v-sweep", "v(vdd,out)"], [level, level + 2e-3 - 1e-3 * level])
     found = model_bench.offset(tmp_path, HIGH)
     assert found["systematic"] == pytest.approx(2e-3 - 1e-3 * level, abs=1e-12)
     with pytest.raises(BenchError, match="lacks v\\(out\\)"):
         model_bench.offset(tmp_path, LOW)
-
-    write_table(tmp_path / "model_rest_closed.txt", ["vdd", "v(vdd,xcore.miller)", "v(vdd,xcore.stage1)"],
-                [np.array([3.3]), np.array([0.595]), np.array([0.594])])
-    assert model_bench.miller_at_rest(tmp_path, HIGH) == pytest.approx(0.595)
 
 
 def test_offset_and_noise_tables(tmp_path):
@@ -623,15 +847,22 @@ def test_block_decks_expand(frame, deck):
 def test_block_decks_write_the_columns_of_their_frame(frame):
     text = (frame.decks / "open_loop.sp").read_text() + (frame.decks / "closed_loop.sp").read_text()
     written = " ".join(line for line in text.splitlines() if line.startswith(("wrdata", "meas")))
-    for column in (frame.out, frame.dac, frame.miller, frame.mirror, frame.pull_up, frame.pull_down, frame.sink):
+    for column in (frame.out, frame.dac, frame.mirror, frame.pull_up, frame.pull_down, frame.sink,
+                   frame.force_up, frame.force_down, frame.gate_up, frame.gate_down):
         assert column in written
     other = HIGH if frame is LOW else LOW
-    for column in (other.out, other.sink, other.mirror):
+    for column in (other.out, other.sink, other.mirror, other.force_up, other.gate_up):
         assert column not in written
 
-    # the frame's pull-up trips on a rising error, in either channel
+    # the frame's pull-up trips on a rising error, in either channel, and its node is the one held
     assert f"meas dc up_rough when {frame.pull_up}=1u rise=1" in text
-    assert f"wrdata model_step_up.txt {frame.dac} {frame.out} {frame.pull_up}" in text
+    assert f"wrdata model_step_up.txt {frame.dac} {frame.out} {frame.pull_up} i(vmiller) {frame.gate_up}" in text
+    assert f"wrdata model_node_up_drive.txt {frame.out} {frame.pull_up}" in text
+    assert f"wrdata model_node_down_drive.txt {frame.out} {frame.pull_down}" in text
+
+    # every table that the bench reads is written, the capacitances by echo
+    for name in model_bench.OPEN_LOOP_FILES:
+        assert f" {name}" in text
 
 
 def fake_ngspice(folder, script):

@@ -1,4 +1,4 @@
-model blocks with the loop closed: systematic offset, miller at rest and output noise
+model blocks with the loop closed: systematic offset and output noise
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include benches/channel.spice
@@ -16,10 +16,6 @@ set wr_vecnames
 * systematic offset over the input range
 dc vdac 0.2 1.5005 50m
 wrdata model_offset.txt v(out)
-
-* miller at rest, input at 0.85 V
-op
-wrdata model_rest_closed.txt v(xcore.miller) v(xcore.stage1) v(out)
 
 * output noise density at the far end
 noise v(far) vdac dec 20 1 1meg

@@ -1,4 +1,4 @@
-model blocks of the upper channel with the loop closed: systematic offset, miller at rest and output noise
+model blocks of the upper channel with the loop closed: systematic offset and output noise
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include benches/high/channel.spice
@@ -17,10 +17,6 @@ set wr_vecnames
 * systematic offset over the input range
 dc vdac 0.2 1.5005 50m
 wrdata model_offset.txt v(vdd,out)
-
-* miller at rest, input at vdd - 0.85 V
-op
-wrdata model_rest_closed.txt v(vdd,xcore.miller) v(vdd,xcore.stage1) v(vdd,out)
 
 * output noise density at the far end
 noise v(far) vdac dec 20 1 1meg

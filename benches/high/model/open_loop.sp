@@ -1,4 +1,4 @@
-model blocks of the upper channel with the loop open: first stage, drivers, output stage, hold and passives
+model blocks of the upper channel with the loop open: first stage, drivers, comparator nodes, holds, output stage and passives
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include benches/high/channel.spice
@@ -18,6 +18,13 @@ vmiller xcore.stage1 xcore.miller 0
 
 * test current out of the mirror for the load's transconductance
 imirror xcore.mirror vdd dc 0
+
+* each comparator node can be held through 1 ohm, and 1 Tohm leaves it free. The pull-down's
+* down_gate stands where the lower channel's up_gate does
+vforce_up vdd force_up 0
+rforce_up force_up xcore.down_gate 1e12
+vforce_down vdd force_down 0
+rforce_down force_down xcore.up_gate 1e12
 
 .control
 set num_threads=1
@@ -65,15 +72,81 @@ wrdata model_drivers_up.txt v(vdd,out) vpull_up#branch vpull_down#branch
 dc vdac $down_low $down_high 0.25m vout 0.2 1.5 0.65
 wrdata model_drivers_down.txt v(vdd,out) vpull_up#branch vpull_down#branch
 
-* Miller hold against error and miller, stage1 moved with miller so that Rz carries nothing
-let miller_low = $rest - 0.5
-let miller_high = $rest + 0.5005
+* comparator nodes, each held in turn: net current into it against the error and its voltage,
+* its driver against its voltage and out, and its capacitance against its voltage. The capacitance
+* is taken at 100 MHz, above the corners of the node and of the enables it drives, where the
+* imaginary part is the capacitance alone (at 10 MHz the rise's follower turns it negative at
+* the cold corners). The level lives in the const plot, which every analysis can read
+let top = v(vdd)[0]
+set top = "$&top"
+alter vdac dc = 0
+alter rforce_up resistance = 1
+dc vdac -0.3 0.3 10m vforce_up 0 $top 50m
+wrdata model_node_up_coarse.txt v(vdd,force_up) i(vforce_up)
+dc vdac $up_low $up_high 0.25m vforce_up 0 $top 50m
+wrdata model_node_up_fine.txt v(vdd,force_up) i(vforce_up)
+alter vdac dc = 0
+dc vforce_up 0 $top 50m vout 0.1 1.7 0.2
+wrdata model_node_up_drive.txt v(vdd,out) vpull_down#branch
+alter vout dc = 0.85
+alter @vforce_up[acmag] = 1
+setplot const
+let level = 0
+echo "node capacitance" > model_node_up_ac.txt
+while level < $top
+  alter vforce_up dc = $&level
+  ac lin 1 100meg 100meg
+  let capacitance = -imag(i(vforce_up))/6.283185307e8
+  echo "$&level $&capacitance" >> model_node_up_ac.txt
+  let level = level + 0.1
+end
+alter @vforce_up[acmag] = 0
+alter rforce_up resistance = 1e12
+alter rforce_down resistance = 1
+dc vdac -0.3 0.3 10m vforce_down 0 $top 50m
+wrdata model_node_down_coarse.txt v(vdd,force_down) i(vforce_down)
+dc vdac $down_low $down_high 0.25m vforce_down 0 $top 50m
+wrdata model_node_down_fine.txt v(vdd,force_down) i(vforce_down)
+alter vdac dc = 0
+dc vforce_down 0 $top 50m vout 0.1 1.7 0.2
+wrdata model_node_down_drive.txt v(vdd,out) vpull_up#branch
+alter vout dc = 0.85
+alter @vforce_down[acmag] = 1
+setplot const
+let level = 0
+echo "node capacitance" > model_node_down_ac.txt
+while level < $top
+  alter vforce_down dc = $&level
+  ac lin 1 100meg 100meg
+  let capacitance = -imag(i(vforce_down))/6.283185307e8
+  echo "$&level $&capacitance" >> model_node_down_ac.txt
+  let level = level + 0.1
+end
+alter @vforce_down[acmag] = 0
+
+* Miller hold against each node and miller, stage1 moved with miller so that Rz carries nothing.
+* Each node runs from rest towards its driver, and back with miller 0.3 V above rest, where the
+* pair feeds its own mirror and the rise's keep switch holds
+let miller_low = $rest - 0.3
+let miller_high = $rest + 0.3005
+let kept_end = $rest + 0.3
 set miller_low = "$&miller_low"
 set miller_high = "$&miller_high"
-dc vstage1 $miller_low $miller_high 0.1 vdac -0.1 0.1 20m
-wrdata model_hold_coarse.txt v(vdd,dac) v(vdd,out) i(vmiller)
-dc vstage1 $miller_low $miller_high 0.1 vdac $up_low $up_high 0.5m
-wrdata model_hold_up.txt v(vdd,dac) v(vdd,out) i(vmiller)
+set kept_end = "$&kept_end"
+dc vstage1 $miller_low $miller_high 10m vforce_down 0 $top 50m
+wrdata model_hold_fall.txt v(vdd,force_down) i(vmiller)
+alter vstage1 dc = $kept_end
+dc vforce_down $top 0 -50m
+wrdata model_hold_fall_kept.txt i(vmiller)
+alter rforce_down resistance = 1e12
+alter rforce_up resistance = 1
+dc vstage1 $miller_low $miller_high 10m vforce_up $top 0 -50m
+wrdata model_hold_rise.txt v(vdd,force_up) i(vmiller)
+alter vstage1 dc = $kept_end
+dc vforce_up 0 $top 50m
+wrdata model_hold_rise_kept.txt i(vmiller)
+alter rforce_up resistance = 1e12
+alter vstage1 dc = $rest
 
 * output stage, input balanced: stage1 coarse over vdd to vdd - 1.6 V, fine 0.15 V either side of rest
 alter vdac dc = 0
@@ -114,12 +187,14 @@ alter @imirror[acmag] = 1u
 ac lin 1 100k 100k
 wrdata model_ac_mirror.txt i(vstage1) i(vmiller) v(vdd,xcore.mirror)
 
-* comparator delays: inp steps 100 mV beyond each trip at 20 ns
-alter @vdac[pulse] = [ 0 $up_step 20n 1n 1n 1 2 ]
-tran 2n 0.35u
-wrdata model_step_up.txt v(vdd,dac) v(vdd,out) vpull_down#branch
-alter @vdac[pulse] = [ 0 $down_step 20n 1n 1n 1 2 ]
-tran 2n 0.35u
-wrdata model_step_down.txt v(vdd,dac) v(vdd,out) vpull_up#branch
+* comparator steps: inp 100 mV beyond each trip at 20 ns and back 1.5 us later, miller held
+* where the hold shows its tail, with the node that the hold's enable follows
+alter vstage1 dc = $kept_end
+alter @vdac[pulse] = [ 0 $up_step 20n 1n 1n 1.5u 10u ]
+tran 2n 3.5u
+wrdata model_step_up.txt v(vdd,dac) v(vdd,out) vpull_down#branch i(vmiller) v(vdd,xcore.down_gate)
+alter @vdac[pulse] = [ 0 $down_step 20n 1n 1n 1.5u 10u ]
+tran 2n 3.5u
+wrdata model_step_down.txt v(vdd,dac) v(vdd,out) vpull_up#branch i(vmiller) v(vdd,xcore.up_gate)
 .endc
 .end
