@@ -107,24 +107,32 @@ proc diffusion {name k} {return [lindex $::diffusions_of($name) $k]}
 proc gate {name k} {return [lindex $::gates_of($name) $k]}
 proc head {name pin} {return [dict get $::terminals_of($name) $pin]}
 
+# Right-hand floorplan: the hold capacitors' column, Rz, Cc, then the out spine
+set column_left 64.0
+set rz_x [expr {$column_left + 29.5}]
+set cc_x [expr {$rz_x + 6.5}]
+set out_spine [expr {$cc_x + 63.0}]
+
 # PMOS sources
 
 # Every PMOS source is a multiple of the 4u/3u finger on pbias. One row would
 # be over 450 um long beside a core of about 130 um, so the array is folded
 # into four rows of the same pitch, each ended by dummies. The big devices are
-# spread over all rows and the diode sits in the second row.
+# spread over all rows and the diode sits in the second row. The charge
+# references stand under the up_gate spine, because every femtofarad of wire
+# on up_gate slows the pull-up loop on a ramp into 680 pF.
 # Each piece lists its fingers and its drain net. The dummies' drain is vdd,
 # which shorts them, gate included.
 set unit {w 4 l 3 guard 0 viagate 0 conn_gates 1 topc 0 botc 1}
 set array_left 8.0
 set array_rows {
-    120.5 {{m9_a 19 out} {tail_a 8 tail} {charge_reference_a 5 up_gate}}
+    120.5 {{tail_a 8 tail} {charge_reference_a 5 up_gate} {m9_a 19 out}}
     109.5 {{m9_b 19 out} {tail_b 7 tail} {diode 5 iref}}
     98.5  {{m9_c 19 out} {tail_c 8 tail} {discharge_reference 5 reference}}
-    87.5  {{m9_d 18 out} {tail_d 7 tail} {charge_reference_b 4 up_gate} {rest_source 3 rest}}
+    87.5  {{tail_d 7 tail} {charge_reference_b 4 up_gate} {m9_d 18 out} {rest_source 3 rest}}
 }
 set track_slot {out 3.2 tail 4.3 up_gate 5.4 iref 5.4 reference 5.4 rest 6.5}
-set spine_x {pbias 13.84 tail 30.0 up_gate 50.0 reference 53.0 rest 56.0}
+set spine_x {pbias 13.84 tail 30.0 up_gate 50.0 reference 53.0 rest 61.59}
 set gap 1.84
 set array_right 0
 
@@ -193,7 +201,7 @@ foreach {middle pieces} $array_rows {
             set from [expr {min($from, [dict get $spine_x $net])}]
             set to [expr {max($to, [dict get $spine_x $net])}]
         }
-        if {$net eq "out"} {set to [expr {$array_right + 2.0}]}
+        if {$net eq "out"} {set to $out_spine}
         if {$net eq "iref"} {set from 3.5}
         run $net metal3 $from $y $to $y
     }
@@ -227,7 +235,6 @@ set pbias_spine [dict get $spine_x pbias]
 set top_middle [lindex $array_rows 0]
 set bottom_middle [lindex $array_rows end-1]
 run pbias metal4 $pbias_spine $gate_y_of(m9_d) $pbias_spine $gate_y_of(m9_a)
-set out_spine [expr {$array_right + 2.0}]
 foreach {middle pieces} $array_rows {
     via 3 4 $out_spine [expr {$middle + [dict get $track_slot out]}]
     via 3 4 [dict get $spine_x tail] [expr {$middle + [dict get $track_slot tail]}]
@@ -257,7 +264,7 @@ set mirror_pieces {
     mirror_dummy_right 1 3 {vss vss}
 }
 set mirror_slot {mirror 2.5 stage1 3.6 charge_copy 4.7 down_gate 5.8}
-set spine_x [dict merge $spine_x {mirror 39.0 stage1 41.0 charge_copy 44.0 down_gate 46.0 vss 60.0}]
+set spine_x [dict merge $spine_x {mirror 39.0 stage1 41.0 charge_copy 44.0 down_gate 46.0 vss 57.0}]
 set mirror_bus [expr {$mirror_y - 2.85}]
 set x 10.0
 set mirror_drains {}
@@ -404,7 +411,7 @@ run mirror metal4 [dict get $spine_x mirror] [expr {$mirror_y + 2.5}] [dict get 
 # degeneration rppd, and the aux supply pin sits on its top head.
 set out_y 2.5
 set supply_y 6.5
-set line_y {stage1 33.0 down_gate 31.0 up_gate 29.0 charge_copy 27.0 reference 25.0 vss 23.0}
+set line_y {stage1 33.0 down_gate 31.0 up_gate 16.0 charge_copy 27.0 reference 25.0 vss 23.0}
 run out metal3 5.0 $out_y $out_spine $out_y 3.0
 
 # a strap from a diffusion down to a bus; wider straps lean away from the gate
@@ -472,7 +479,7 @@ via 1 2 $tap_x $gate_y_of(pull_down)
 up_to_line vss $tap_x $gate_y_of(pull_down)
 
 lassign [degeneration pull_up_resistor 29.5 7.5 vdd_aux] vdd_aux_x vdd_aux_y
-place pull_up sg13_hv_pmos 37.0 9.0 w 3.5 l 0.45 nf 4 {*}$device_unit topc 1 botc 0
+place pull_up sg13_hv_pmos 37.0 9.0 w 4.5 l 0.45 nf 4 {*}$device_unit topc 1 botc 0
 foreach k {0 2 4} {down_to out pull_up $k $out_y 0.5}
 foreach k {1 3} {down_to up_degenerated pull_up $k $supply_y 0.5}
 run up_degenerated metal3 $vdd_aux_x $supply_y [diffusion pull_up 3] $supply_y 2.5
@@ -522,8 +529,16 @@ gate_to_spine up_gate discharge_lock
 
 # Miller network: Rz in two segments, Cc as four units
 
-place rz_1 rppd 66.5 8.0 w 0.5 l 50 bar 0 guard 0
-place rz_2 rppd 68.5 8.0 w 0.5 l 50 bar 0 guard 0
+# a via stack from metal low up to TopMetal1, with TopVia1's larger pads
+proc top_via {low x y} {
+    via $low 5 $x $y
+    rect metal5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    rect via5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+}
+
+place rz_1 rppd $rz_x 8.0 w 0.5 l 50 bar 0 guard 0
+place rz_2 rppd [expr {$rz_x + 2.0}] 8.0 w 0.5 l 50 bar 0 guard 0
 lassign [head rz_1 R1] x1 y1
 lassign [head rz_2 R1] x2 y2
 run rz_middle metal1 $x1 $y1 $x2 $y2 0.3
@@ -534,13 +549,10 @@ run stage1 metal4 $stage1_x $stage1_y $stage1_x [dict get $line_y stage1]
 via 3 4 $stage1_x [dict get $line_y stage1]
 dict lappend line_ends stage1 $stage1_x
 lassign [head rz_2 R2] miller_x miller_y
-via 2 5 $miller_x $miller_y
-rect metal5 [expr {$miller_x - 0.9}] [expr {$miller_y - 0.9}] [expr {$miller_x + 0.9}] [expr {$miller_y + 0.9}]
-rect metal6 [expr {$miller_x - 0.9}] [expr {$miller_y - 0.9}] [expr {$miller_x + 0.9}] [expr {$miller_y + 0.9}]
-rect via5 [expr {$miller_x - 0.45}] [expr {$miller_y - 0.45}] [expr {$miller_x + 0.45}] [expr {$miller_y + 0.45}]
+top_via 2 $miller_x $miller_y
 
 # Cc bottom plates on out, top plates on miller
-lassign [place cc cap_cmim 73.0 5.0 w 29 l 29 nx 2 ny 2] cc_left cc_bottom cc_right cc_top
+lassign [place cc cap_cmim $cc_x 5.0 w 29 l 29 nx 2 ny 2] cc_left cc_bottom cc_right cc_top
 set plate_y [expr {$cc_bottom + 15.4}]
 run miller metal6 $miller_x $miller_y $miller_x $plate_y 2.0
 run miller metal6 $miller_x $plate_y [expr {$cc_left + 45.9}] $plate_y 2.0
@@ -552,65 +564,199 @@ via 3 4 $out_spine $out_y 1.0 2.0
 
 # Miller hold
 
-# The hold sits between the pair and Rz. Menable and the matched pair, whose
-# two fingers share the tail diffusion, sit in one well tied to vdd at
-# Menable's tap. Mhold_diode and Mhold_sink are one four-finger row (vss side
-# vss miller vss) beside Mrest, over a vss bus. Menable's gate is placed under
-# the up_gate spine and both rest gates under the rest spine, each joined to
-# it by a via stack.
-set hold_y 57.5
+# The hold fills the space between the pair and the capacitor column. Its PMOS
+# row hangs under the mirror row in one well, tied to vdd along its top edge:
+# the current limit with the gate diode below it, the two enables as one
+# four-finger device (fall_hold on the left two fingers, rise_hold on the
+# right two), the hold pair as rest, miller, miller, rest on two shared tail
+# diffusions, and the two hold diodes. The rise sense sits in a well of its own
+# on rise_hold at the row's left end. The NMOS row above the vss bus holds the
+# fall sense under the down_gate spine, Mhold_diode and Mhold_sink as one
+# four-finger device (vss side vss miller vss) and Mrest under the rest spine.
+# The hold's own nets run on metal3 tracks between the rows.
+set hold_top 70.0
+set hold_vdd 70.7
 set hold_bus 37.0
+set hold_tracks {fall_hold 56.2 limit 55.1 tail 54.0 side 52.9 miller 51.8 rise_hold 50.7}
+set hold_ends {}
 set hold_unit {guard 0 viagate 0 topc 1 botc 0}
-set line_y [dict merge $line_y {miller 49.5 side 51.0 hold_tail 55.5}]
-place enable sg13_hv_pmos 48.815 $hold_y w 1.5 l 0.45 nf 1 conn_gates 1 {*}$hold_unit
-place hold_pair sg13_hv_pmos 54.54 $hold_y w 10 l 1 nf 2 conn_gates 0 {*}$hold_unit
-place hold_sink sg13_hv_nmos 44.0 38.0 w 8 l 2 nf 4 conn_gates 1 {*}$hold_unit
-place rest sg13_hv_nmos 55.41 38.0 w 7 l 0.5 nf 1 conn_gates 1 {*}$hold_unit
 
-foreach {net name k} {hold_tail enable 1 hold_tail hold_pair 1 side hold_pair 0 miller hold_pair 2 side hold_sink 1 miller hold_sink 3} {
-    up_to_line $net [diffusion $name $k] $center_of($name)
-}
-foreach {name k} {hold_sink 0 hold_sink 2 hold_sink 4 rest 1} {
-    run vss metal2 [diffusion $name $k] $center_of($name) [diffusion $name $k] $hold_bus 0.3
+proc to_track {net x from} {
+    set y [dict get $::hold_tracks $net]
+    run $net metal2 $x $from $x $y 0.3
+    via 2 3 $x $y
+    dict lappend ::hold_ends $net $x
 }
 
-# diodes: a diffusion's metal1 joined to the gate contacts above it
-foreach {name from to} [list rest [diffusion rest 0] [diffusion rest 0] hold_sink [diffusion hold_sink 1] [diffusion hold_sink 1] \
-                             hold_pair [gate hold_pair 1] [diffusion hold_pair 2]] {
-    rect metal1 [expr {$from - 0.15}] [expr {$gate_y_of($name) - 0.5}] [expr {$to + 0.15}] [expr {$gate_y_of($name) + 0.08}]
+proc to_vdd {name k} {
+    set x [diffusion $name $k]
+    run vdd metal2 $x $::center_of($name) $x $::hold_vdd 0.3
 }
-foreach {name k} {enable 0 hold_pair 0 rest 0} {
-    via 1 4 [gate $name $k] [expr {$gate_y_of($name) + 0.15}]
+
+proc to_vss {name k} {
+    set x [diffusion $name $k]
+    run vss metal2 $x $::center_of($name) $x $::hold_bus 0.3
 }
+
+# a diode: the diffusion's metal1 joined to the gate contacts above it
+proc diode_join {name k} {
+    set x [diffusion $name $k]
+    set y $::gate_y_of($name)
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.5}] [expr {$x + 0.15}] [expr {$y + 0.08}]
+}
+
+place rise_sense sg13_hv_pmos 40.8 59.0 w 2 l 0.45 nf 1 conn_gates 1 {*}$hold_unit
+place gate_diode sg13_hv_pmos 47.5 56.8 w 0.5 l 10 nf 1 conn_gates 1 {*}$hold_unit
+place limit sg13_hv_pmos 49.8 [expr {$hold_top - 11.24}] w 10 l 1 nf 8 guard 0 viagate 0 topc 0 botc 1 conn_gates 1
+place enables sg13_hv_pmos 63.9 59.76 w 8 l 0.45 nf 4 conn_gates 0 {*}$hold_unit
+place hold_pair sg13_hv_pmos 70.3 [expr {$hold_top - 11.24}] w 10 l 1 nf 4 conn_gates 0 guard 0 viagate 0 topc 1 botc 1
+place rise_diode sg13_hv_pmos 78.9 [expr {$hold_top - 3.24}] w 2 l 0.45 nf 1 conn_gates 1 {*}$hold_unit
+place fall_diode sg13_hv_pmos 81.6 [expr {$hold_top - 3.24}] w 2 l 0.45 nf 1 conn_gates 1 {*}$hold_unit
+place fall_sense sg13_hv_nmos 43.66 38.0 w 1 l 4 nf 1 conn_gates 1 {*}$hold_unit
+place hold_sink sg13_hv_nmos 49.5 38.0 w 8 l 2 nf 4 conn_gates 1 {*}$hold_unit
+place rest sg13_hv_nmos 61.0 38.0 w 7 l 0.5 nf 1 conn_gates 1 {*}$hold_unit
+
+# rise sense: vss on the left, its source and well tap on rise_hold
+to_vss rise_sense 0
+to_track rise_hold [diffusion rise_sense 1] $center_of(rise_sense)
+lassign $box_of(rise_sense) left bottom right top
+set tap_x [expr {$right + 1.0}]
+tap_strip hvnsd hvnsc [expr {$tap_x - 0.3}] [expr {$bottom + 0.3}] [expr {$tap_x + 0.3}] [expr {$top - 0.3}]
+rect metal1 [diffusion rise_sense 1] [expr {$center_of(rise_sense) - 0.15}] $tap_x [expr {$center_of(rise_sense) + 0.15}]
+rect nwell $left [expr {$bottom - 0.4}] [expr {$tap_x + 1.0}] [expr {$top + 0.4}]
+set sense_gate_y [expr {$gate_y_of(rise_sense) + 0.15}]
+via 1 3 [gate rise_sense 0] $sense_gate_y
+run up_gate metal3 [gate rise_sense 0] $sense_gate_y [dict get $spine_x up_gate] $sense_gate_y
+via 3 4 [dict get $spine_x up_gate] $sense_gate_y
+
+# gate diode under the up_gate spine, its source up to vdd; the joined drain
+# keeps a pad of metal2 to meet the minimum area
+to_vdd gate_diode 0
+diode_join gate_diode 1
+rect metal2 [expr {[diffusion gate_diode 1] - 0.15}] [expr {$center_of(gate_diode) - 0.3}] [expr {[diffusion gate_diode 1] + 0.15}] [expr {$center_of(gate_diode) + 0.3}]
+via 1 4 [dict get $spine_x up_gate] [expr {$gate_y_of(gate_diode) + 0.15}]
+
+# current limit: sources up to vdd, drains down, gates entered from pbias at the left
+for {set k 0} {$k <= 8} {incr k} {
+    if {$k % 2 == 0} {to_vdd limit $k} else {to_track limit [diffusion limit $k] $center_of(limit)}
+}
+set pbias_x 47.2
+run pbias metal1 $pbias_x $gate_y_of(limit) [diffusion limit 0] $gate_y_of(limit) 0.16
+via 1 4 $pbias_x $gate_y_of(limit)
+
+# enables: fall_hold on gates 0 and 1, rise_hold on gates 2 and 3, each pair
+# joined on its pads' outer half and led out sideways on metal3
+foreach {net k} {tail 0 limit 1 tail 2 limit 3 tail 4} {
+    to_track $net [diffusion enables $k] $center_of(enables)
+}
+set pad_y [expr {$gate_y_of(enables) + 0.015}]
+set lead_y [expr {$gate_y_of(enables) + 0.15}]
+run fall_hold metal1 [gate enables 0] $pad_y [gate enables 1] $pad_y 0.23
+run rise_hold metal1 [gate enables 2] $pad_y [gate enables 3] $pad_y 0.23
+foreach {net k x} [list fall_hold 0 [expr {[lindex $box_of(enables) 0] - 0.75}] rise_hold 3 [expr {[lindex $box_of(enables) 2] + 0.4}]] {
+    via 1 3 [gate enables $k] $lead_y
+    run $net metal3 [gate enables $k] $lead_y $x $lead_y 0.3
+    via 2 3 $x $lead_y
+    to_track $net $x $lead_y
+}
+
+# hold pair: rest gates joined on metal3 over the top pads, miller gates to
+# their shared drain on the bottom pads
+foreach {net k} {side 0 tail 1 miller 2 tail 3 side 4} {
+    to_track $net [diffusion hold_pair $k] $center_of(hold_pair)
+}
+set bottom_pad [expr {$center_of(hold_pair) - 5.22}]
+rect metal1 [expr {[gate hold_pair 1] - 0.15}] [expr {$bottom_pad - 0.08}] [expr {[gate hold_pair 2] + 0.15}] [expr {$bottom_pad + 0.5}]
+set rest_y [expr {$center_of(hold_pair) + 5.37}]
+via 1 3 [gate hold_pair 0] $rest_y
+via 1 3 [gate hold_pair 3] $rest_y
+run rest metal3 [gate hold_pair 3] $rest_y [dict get $spine_x rest] $rest_y 0.3
+via 3 4 [dict get $spine_x rest] $rest_y
+
+# hold diodes
+foreach {name net} {rise_diode rise_hold fall_diode fall_hold} {
+    diode_join $name 0
+    to_track $net [diffusion $name 0] $center_of($name)
+    to_vdd $name 1
+}
+
+# well and vdd tap along the top, on the pair's top vdd run
+set well_left 47.2
+set well_right [expr {[lindex $box_of(fall_diode) 2] + 0.6}]
+rect nwell $well_left [lindex $box_of(gate_diode) 1] $well_right [expr {$hold_vdd + 1.1}]
+tap_strip hvnsd hvnsc [expr {$well_left + 0.8}] [expr {$hold_vdd - 0.3}] [expr {$well_right - 0.7}] [expr {$hold_vdd + 0.3}] 1
+run vdd metal2 [expr {$pair_right + 0.5}] $hold_vdd [expr {$well_right - 0.7}] $hold_vdd 0.6
+
+# fall sense under the down_gate spine
+to_track fall_hold [diffusion fall_sense 0] $center_of(fall_sense)
+to_vss fall_sense 1
+via 1 4 [gate fall_sense 0] [expr {$gate_y_of(fall_sense) + 0.15}]
+
+# Mhold_diode and Mhold_sink, Mrest
+foreach k {0 2 4} {to_vss hold_sink $k}
+to_track side [diffusion hold_sink 1] $center_of(hold_sink)
+to_track miller [diffusion hold_sink 3] $center_of(hold_sink)
+diode_join hold_sink 1
+diode_join rest 0
+to_vss rest 1
+via 1 4 [gate rest 0] [expr {$gate_y_of(rest) + 0.15}]
 run rest metal4 [dict get $spine_x rest] [expr {$center_of(rest_source) + [dict get $track_slot rest]}] [dict get $spine_x rest] [expr {$gate_y_of(rest) + 0.15}]
 
-# vdd tap beside Menable, joined to its source by metal1
-set tap_x [tap enable hvnsd hvnsc [expr {$hold_y + 0.5}] [expr {$hold_y + 4.0}]]
-rect metal1 $tap_x [expr {$center_of(enable) - 0.15}] [diffusion enable 0] [expr {$center_of(enable) + 0.15}]
-rect nwell [expr {$tap_x - 1.0}] [expr {$hold_y - 0.5}] [expr {[lindex $box_of(hold_pair) 2] + 0.5}] [expr {[lindex $box_of(hold_pair) 3] + 0.5}]
-set vdd_y [expr {$upper_y + 10.6}]
-via 1 2 $tap_x [expr {$hold_y + 3.8}]
-run vdd metal2 $tap_x [expr {$hold_y + 3.8}] $tap_x $vdd_y 0.3
-run vdd metal2 [expr {$pair_right + 0.5}] $vdd_y $tap_x $vdd_y 0.6
+# substrate tap and vss bus
+set bus_left [expr {[diffusion rise_sense 0] - 0.6}]
+set bus_right [expr {[lindex $box_of(rest) 2] + 0.8}]
+tap_strip hvpsd hvpsc $bus_left [expr {$hold_bus - 0.3}] $bus_right [expr {$hold_bus + 0.3}] 1
+run vss metal2 $bus_left $hold_bus $bus_right $hold_bus 1.0
 
-# substrate tap and vss bus to the vss spine
-tap_strip hvpsd hvpsc 43.0 [expr {$hold_bus - 0.3}] [dict get $spine_x vss] [expr {$hold_bus + 0.3}] 1
-run vss metal2 43.0 $hold_bus [dict get $spine_x vss] $hold_bus 1.0
+# pbias down from the array's bottom gate row, entered at the nearest gate
+set nearest [gate charge_reference_b 0]
+foreach x [concat $gates_of(tail_d) $gates_of(charge_reference_b)] {
+    if {abs($x - $pbias_x) < abs($nearest - $pbias_x)} {set nearest $x}
+}
+set array_gate_y $gate_y_of(charge_reference_b)
+run pbias metal4 $pbias_x $gate_y_of(limit) $pbias_x $array_gate_y 0.3
+via 3 4 $pbias_x $array_gate_y
+run pbias metal3 $pbias_x $array_gate_y $nearest $array_gate_y 0.4
+via 1 3 $nearest $array_gate_y
 
-# miller on metal5 down to Rz's miller head
-set miller_turn 63.0
-dict lappend line_ends miller $miller_turn
-via 3 5 $miller_turn [dict get $line_y miller]
-run miller metal5 $miller_turn [dict get $line_y miller] $miller_turn $miller_y
-run miller metal5 $miller_turn $miller_y $miller_x $miller_y
+# Hold capacitors: Crise under Cfall, bottom plates on vdd, top plates led out on TopMetal1
+lassign [place rise_cap cap_cmim $column_left 5.0 w 26 l 26] rise_left rise_bottom rise_right rise_top
+lassign [place fall_cap cap_cmim $column_left [expr {$rise_top + 2.2}] w 18 l 18] fall_left fall_bottom fall_right fall_top
+rect metal5 [expr {$rise_left + 1.0}] [expr {$rise_top - 0.5}] [expr {$rise_left + 6.0}] [expr {$fall_bottom + 0.5}]
+set plate_vdd_x [expr {$fall_left + 2.0}]
+via 2 5 $plate_vdd_x $hold_vdd
+run vdd metal5 $plate_vdd_x $hold_vdd $plate_vdd_x [expr {$fall_top - 0.5}] 1.0
 
-# lines of the comparators and the hold, and their spines
+set fall_plate_x [expr {($fall_left + $fall_right) / 2.0}]
+set fall_plate_y [dict get $hold_tracks fall_hold]
+top_via 3 $fall_plate_x $fall_plate_y
+run fall_hold metal6 $fall_plate_x $fall_plate_y $fall_plate_x [expr {$fall_top - 3.0}] 2.0
+dict lappend hold_ends fall_hold $fall_plate_x
+
+set rise_plate_x [expr {$rise_right - 3.7}]
+set rise_plate_y [dict get $hold_tracks rise_hold]
+top_via 3 $rise_plate_x $rise_plate_y
+run rise_hold metal6 $rise_plate_x $rise_plate_y $rise_plate_x [expr {$rise_top - 3.0}] 2.0
+dict lappend hold_ends rise_hold $rise_plate_x
+
+# miller up from Rz's head to its track
+run miller metal4 $miller_x $miller_y $miller_x [dict get $hold_tracks miller]
+via 3 4 $miller_x [dict get $hold_tracks miller]
+dict lappend hold_ends miller $miller_x
+
+# the hold's tracks
+foreach {net places} $hold_ends {
+    set y [dict get $hold_tracks $net]
+    run $net metal3 [tcl::mathfunc::min {*}$places] $y [tcl::mathfunc::max {*}$places] $y
+}
+
+# lines of the comparators, and their spines
 foreach {net places} $line_ends {
     set y [dict get $line_y $net]
     if {[dict exists $spine_x $net]} {
         set x [dict get $spine_x $net]
         lappend places $x
-        if {$net eq "vss"} {via 2 3 $x $y} else {via 3 4 $x $y}
+        via 3 4 $x $y
     }
     run $net metal3 [tcl::mathfunc::min {*}$places] $y [tcl::mathfunc::max {*}$places] $y
 }
@@ -619,7 +765,12 @@ run charge_copy metal4 [dict get $spine_x charge_copy] [expr {$mirror_y + 4.7}] 
 run down_gate metal4 [dict get $spine_x down_gate] [expr {$mirror_y + 5.8}] [dict get $spine_x down_gate] $low_y
 run up_gate metal4 [dict get $spine_x up_gate] [expr {$center_of(charge_reference_a) + [dict get $track_slot up_gate]}] [dict get $spine_x up_gate] $low_y
 run reference metal4 [dict get $spine_x reference] [expr {$center_of(discharge_reference) + [dict get $track_slot reference]}] [dict get $spine_x reference] [dict get $line_y reference]
-run vss metal2 [dict get $spine_x vss] $mirror_bus [dict get $spine_x vss] [dict get $line_y vss] 1.0
+
+# vss spine from the mirror row's bus past the hold's bus to the line
+set vss_x [dict get $spine_x vss]
+run vss metal4 $vss_x $mirror_bus $vss_x [dict get $line_y vss] 1.0
+via 2 4 $vss_x $mirror_bus
+via 2 4 $vss_x $hold_bus
 
 # Labels: ports, then the inner nets that the benches probe
 
@@ -628,7 +779,7 @@ label_net inn metal4 $inn_x $channel
 label_net out metal3 [expr {$out_spine - 2.0}] $out_y
 label_net iref metal3 $iref_x $iref_y
 label_net vdd metal2 0.5 100.0
-label_net vss metal2 [dict get $spine_x vss] 50.0
+label_net vss metal4 $vss_x 50.0
 label_net vdd_aux metal3 $vdd_aux_x $vdd_aux_y
 label_net vss_aux metal3 $vss_aux_x $vss_aux_y
 label_net vss_sink metal3 [diffusion m10 8] $supply_y
@@ -641,6 +792,9 @@ label_net miller metal6 $miller_x [expr {$miller_y + 3.0}]
 label_net xpair_tail metal4 [dict get $spine_x tail] 50.0
 label_net xcharge_degenerated metal3 [diffusion pull_up 1] $supply_y
 label_net xdischarge_degenerated metal3 [diffusion pull_down 1] $supply_y
-label_net xcharge_side metal3 [diffusion hold_pair 0] [dict get $line_y side]
-label_net xcharge_tail metal3 [diffusion hold_pair 1] [dict get $line_y hold_tail]
+label_net xcharge_side metal3 [diffusion hold_pair 0] [dict get $hold_tracks side]
+label_net xcharge_tail metal3 [diffusion hold_pair 1] [dict get $hold_tracks tail]
 label_net xcharge_rest metal4 [dict get $spine_x rest] 80.0
+label_net xcharge_limit metal3 [diffusion limit 1] [dict get $hold_tracks limit]
+label_net xcharge_rise_hold metal3 [diffusion rise_diode 0] [dict get $hold_tracks rise_hold]
+label_net xcharge_fall_hold metal3 [diffusion fall_diode 0] [dict get $hold_tracks fall_hold]
