@@ -5,9 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the
 specification, the plan, the locked limits, the source papers and the PDK
 model files. They worked by hand calculation and ran no simulation. The table
 keeps each finding with its failing case, the fix, and the test or run that
-covers it. The last eight rows come from two later reviews, one of the plan
-for the upper-half channel and standby mode, and one of the signed-off lower
-channel. "CI" means the bench runs in every ``signoff run`` at the corners
+covers it. Later reviews added the rest: one of the plan for the upper-half
+channel and standby mode, one of the signed-off lower channel, one of the
+upper channel on its schematic, and one of the plan for the fast-edge relief. "CI" means the bench runs in every ``signoff run`` at the corners
 named, on the extracted core for the lower channel and on the schematic for
 the upper channel. Runs that belong to later work are marked
 *not yet run*.
@@ -201,9 +201,8 @@ the upper channel. Runs that belong to later work are marked
        (row model_fall_agreement). The model takes the channel's polarity
        and is built from block simulations of each channel's own core.
      - model bench in CI at the five corners on both channels; the fall
-       within 2.72% (lower, extracted) and 12.4% (upper, schematic); the
-       upper rise misses model_agreement at ff_hot (listed in
-       signoff/pending)
+       within 3.26% (lower, extracted) and 6.42% (upper, schematic), the
+       rise within 2.20% and 2.75%
    * - A type swap at the same W/L makes the upper hold's enable about 2.5
        times stronger
      - A mirrored 1.5u/0.45u NMOS enable would carry about 1.27 times the
@@ -233,21 +232,105 @@ the upper channel. Runs that belong to later work are marked
        hold's port and Rz, Cc, enables the hold from a source, and takes the
        worst margin over three levels, two enables, a steered and a
        balanced input and two loads (row hold_phase_margin, at least 45 deg).
-     - hold bench in CI at the five corners on both channels; schematic
-       leaves, at least 90.4 deg (lower, ff_cold) and 86.0 deg (upper,
+     - hold bench in CI at the five corners on both channels, the hold
+       enabled from either edge's node; schematic leaves, at least 77.5 deg
+       (lower, ff_cold) and 85.4 deg (upper, ff_cold) and 86.0 deg (upper,
        ff_cold)
    * - The auxiliary driver loop oscillates into a lumped load
      - Into 680 pF lumped on a 100 kHz triangle the lower channel settles
        into a relay oscillation of out - in between -46 and +41 mV near
        2 MHz (extracted, tt).
      - major
-     - The upper channel's pull-down gate carries a diode, so its driver is
-       proportional, not integrating. The lower channel's pull-up keeps its
-       integrating node until its core is mended together with its layout.
+     - The slow edge's comparator node carries a long diode in both
+       channels (0.5u/10u), so its driver is proportional, not integrating.
+       Loads between 100 pF and 680 pF still ring and stay open.
      - ramp bench in CI at the five corners on both channels, row
-       ramp_tracking (at most 2.6 mV); upper met, at most 2.34 mV (ss_hot,
-       schematic); lower missed, 57 to 106 mV (worst ff_hot, extracted),
-       listed in signoff/pending
+       ramp_tracking (at most 2.6 mV); lower at most 2.45 mV (ff_hot,
+       extracted), upper at most 2.06 mV (ff_hot, schematic); copies of the
+       ramp deck at 150 to 470 pF ripple up to 37 mV (lower) and 7.6 mV
+       (upper) at ff_hot, listed as load_range in signoff/pending
+   * - The fast edge ends with its output device still over-driven
+     - Full-scale step into the column: stage1 stands 90 to 130 mV (lower
+       fall) and 190 to 250 mV (upper rise) from rest when the near end
+       arrives, and the far end passes the level by up to 4.0 mV (lower,
+       ss_hot, extracted) and 7.2 mV (upper, ss_hot, schematic).
+     - major
+     - The Miller hold is enabled from the fast edge's comparator as well,
+       with its tail from a limit sized for the first stage's current plus
+       Cc dVout/dt. The lower fall's enable hangs on for a few hundred ns
+       after the pull-down lets go. The upper rise's enable is set by a
+       full-scale pull-up and kept while it conducts, with a pair that
+       aims near M10p's rest at the top of the range.
+     - settle bench in CI at the five corners on both channels, row
+       fast_edge_excursion (at most 1.3 mV); lower at most 0.55 mV
+       (ss_hot, extracted), upper at most 0.75 mV (ss_hot, schematic); the
+       crossings in ``make crossings``, at most 0.59 and 0.68 mV
+   * - One driver's overshoot trips the other on the upper rise at ff_hot,
+       and the model misses it
+     - The near end overshoots 12.5 mV past the discharge trip, the
+       pull-down peaks at 4.8 uA, and the model's rise at ff_hot is 49.7%
+       off the transistors'.
+     - major
+     - The rise's hold keeps the near end inside the opposite trip. The
+       model gives each hold an enable that follows its own node, from block
+       sweeps and a recorded block step.
+     - settle bench in CI at the five corners on both channels, rows
+       opposite_driver_rise and opposite_driver_fall (at most 1 uA); at
+       most 0.75 uA (lower, pull-up on the fall, ss_cold, extracted) and
+       0.05 uA (upper, ff_cold, schematic); model_agreement met at every
+       corner on both channels
+   * - The upper fall keeps 0.1 us of its 4.0 us aim at the slow hot crossing
+     - ss, 3.0 V, 85 C with bcs passives: the hold lets go as the
+       proportional gate node decays, and the fall takes 3.90 us.
+     - minor
+     - The discharge trip moves nearer zero (dI about 8%, copy 7.65u/4u
+       against 11 units, 5.5 sigma from zero at tt), so the fall's hold
+       lets go close to the level.
+     - ``make crossings``, upper fall at most 3.04 us (sf at 85 C) and
+       3.03 us at the slow hot crossing, schematic; ``make trips``
+   * - A 1.3 mV far-end row on the slow edges fails before any change
+     - The slow edges pass the level by up to 1.93 mV (lower rise) and
+       2.64 mV (upper fall) at ss_hot, and no planned change acts on them.
+     - blocker
+     - The 1.3 mV row holds the fast edges only. The slow edges' excursion
+       is printed with no row.
+     - settle bench in CI, figures far_rise_excursion_mv (lower, at most
+       1.15 mV, ss_cold, extracted) and far_fall_excursion_mv (upper, at
+       most 1.77 mV, ss_hot, schematic)
+   * - An auxiliary driver cannot carry the fast edge alone, and the hold
+       holds miller, not stage1
+     - The lower pull-down alone would take 2.7 us for the column's charge;
+       seven times its size rings with the first 100 ohm near 20 MHz.
+     - major
+     - The hold returns Cc's charge only. The output device carries the
+       edge, and the drivers keep their sizes and degeneration.
+     - settle rows in CI at the five corners on both channels; hold bench
+       with the fast edge's direction
+   * - A diode on the lower charge node starves the lower hold's enable
+     - A 0.5u/10u diode on up_gate puts a 1.5u/0.45u enable some 5 mV past
+       the pull-up's trip, so the hold tapers as the error closes.
+     - major
+     - The lower hold takes the upper's set: an 80u/1u limit on pbias,
+       16u/0.45u enables, a follower on up_gate and a 1 pF hang, and an
+       18u pull-up for the node's smaller swing.
+     - settle bench in CI, rows settling_rise_aim and supply_rise_charge;
+       at most 3.16 us (ss_hot) and 1.01 (ff_hot), extracted; 1.005 at ff
+       with wcs passives at -20 C in ``make crossings``; model_agreement of
+       the lower rise within 2.20%
+   * - A tail that grows during the step reads as error to both comparators
+     - Growth proportional to the error at 2/3 takes the narrow trips to
+       4.4 and 6.1 mV, below five sigma.
+     - major
+     - Dropped from the plan.
+     - none, not built
+   * - The upper tail cannot go back to 30 units alone
+     - At 30 units the charge copy falls below its 8-unit reference and the
+       pull-up conducts at rest.
+     - minor
+     - Tried with references of 6 and 9 units: the fall took 3.12 us at tt
+       against its 3.0 us aim, so the tail stays at 40 units.
+     - failure note "The upper tail at 30 units misses the typical fall
+       aim" (settle bench, schematic, while designing)
 
 The reviewers also worked these cases and found them sound: the comparators
 copy the right branch and trip the right driver, the DAC source into the

@@ -89,3 +89,11 @@ loop that the block sweeps with out held do not show. The common-mode slew of
 the pair's tail node is a candidate, not yet separated from the lock's
 coupling. A model that repeats the overshoot needs the lock (the copy node's
 charge and its release with the pull-up) and a block step with out moving.
+
+Later
+-----
+The rise's own Miller hold keeps the near end inside the discharge trip, so
+the pull-down peaks at 0.05 uA at every corner, and the model now gives each
+hold an enable that follows its own node (the failure note "The model's hold
+followed the pull-up's error, not its own enable"). The upper rise agrees
+within 2.75% at every corner (``signoff run``, model against schematic).

@@ -32,3 +32,10 @@ hold enable lets go before the fall has settled") bring this crossing to
 undershoot is not gone. It is 2.88 mV at 53.70 us and re-enters the band at
 53.90 us, so the fall keeps only 0.1 us of the budget at this crossing and a
 small change can move it by the whole step again.
+
+Later
+-----
+The discharge trip was moved nearer zero (copy 7.65u/4u against 11 units, dI
+about 8%), so the hold lets go close to the level, and the rise got a hold of
+its own. This crossing's fall now takes 3.03 us (``make crossings``,
+schematic).
