@@ -155,7 +155,7 @@ make trips              # trip voltages of both channels over 40 samples at tt a
 make plots              # the datasheet's plots in doc/plots, from runs of their own (outside CI, about 4 minutes)
 ```
 
-`make sim` builds what its configuration needs, so it runs on a fresh clone. Like `signoff sim`, it exits non-zero when a printed figure misses a row (stretch rows aside), and both channels' settle benches meet every row at tt. `make check` is the test command that CI runs. The whole CI run took 6 minutes on 8 cores (`.ci/run` from a clean clone of this revision's code with an empty HOME), most of it the lower channel's benches and two fault runs on the extracted core. The upper configuration's rows took 37 s on the schematic.
+`make sim` builds what its configuration needs, so it runs on a fresh clone. Like `signoff sim`, it exits non-zero when a printed figure misses a row (stretch rows aside), and both channels' settle benches meet every row at tt. `make check` is the test command that CI runs. The whole CI run took 20 minutes on 8 cores (`.ci/run` from a clean clone of 15e5e8c with an empty HOME, 340 tests, all three configurations SIGNOFF PASS), most of it the lower channel's benches (322 s) and its two fault runs (430 s) on the extracted core, since the fault cc_ten_times reruns the model bench at every corner. The upper configuration's rows took 93 s on the schematic.
 
 ## Benches
 
