@@ -4,9 +4,9 @@ azul-column is class-AB output buffer IP for the two channels of a split-polarit
 
 ## Lower-half channel
 
-The core is a two-stage Miller amplifier connected for unity gain. A PMOS input pair with an NMOS mirror load drives an NMOS common-source output (M10) whose pull-up is a 19 uA PMOS source (M9), so the output sinks hard but sources little. Two transient-sensing current comparators fix the rising edge without raising the rest current, after Lu and Lee, "A Low-Power High-Speed Class-AB Buffer Amplifier for Flat-Panel-Display Application", Section II. Each compares a copy of the inn branch of the pair against a PMOS copy of k(I/2 ± dI). When the input and the output differ by more than 2dI/gm1 (the trips lie 7.5 mV above and 28.3 mV below at tt, means over 40 mismatch samples of `make trips`, extracted), one comparator node falls or rises and drives its auxiliary pull-up or pull-down gate directly, so the driver's current tapers to zero at the edge of the dead band. The charge comparator's node (up_gate) also carries a 0.5u/10u PMOS diode, so the pull-up's current follows the copy's excess in proportion. Its first integrating node relay-oscillated into 680 pF lumped, 57 to 106 mV on the ramp bench, the loop that the failure note "An integrating pull-down gate oscillates into a lumped load" describes in the upper channel. At rest both drivers are off.
+The core is a two-stage Miller amplifier connected for unity gain. A PMOS input pair with an NMOS mirror load drives an NMOS common-source output (M10) whose pull-up is a 19 uA PMOS source (M9), so the output sinks hard but sources little. Two transient-sensing current comparators fix the rising edge without raising the rest current, after Lu and Lee, "A Low-Power High-Speed Class-AB Buffer Amplifier for Flat-Panel-Display Application", Section II. Each compares a copy of the inn branch of the pair against a PMOS copy of k(I/2 ± dI). When the input and the output differ by more than 2dI/gm1 (the trips lie 7.5 mV above and 28.3 mV below at tt, means over 40 mismatch samples of `make trips`, extracted), one comparator node falls or rises and drives its auxiliary pull-up or pull-down gate directly, so the driver's current tapers to zero at the edge of the dead band. The charge comparator's node (up_gate) also carries a 0.5u/10u PMOS diode, so the pull-up's current follows the copy's excess in proportion. Its first integrating node relay-oscillated into 680 pF lumped, 57 to 106 mV on the ramp bench (extracted, sign-off run of the previous revision), the loop that the failure note "An integrating pull-down gate oscillates into a lumped load" describes in the upper channel. At rest both drivers are off.
 
-The Miller capacitor sets the speed of every large step, because its charge Cc·dV must pass through a first stage that gives at most the tail current. Cc is therefore small (5 pF of cap_cmim, four 29u squares) with a 51 kohm rppd nulling resistor on the 100 pF output pole. On either edge the output moves much faster than I/Cc, so without help Cc drags stage1 away from rest: on a rise M10 fights the pull-up, and on a fall M10 is still overdriven when the near end arrives and the far end passes the level. A Miller hold in the charge comparator returns Cc's charge on both edges. It is a transconductor whose output is the node between Rz and Cc (miller) and whose reference is a replica of M10 at its rest current density, with a 20u/1u pair. Its tail comes from an 80u/1u current limit on pbias (17 to 23 uA over the corners, the first stage's current plus Cc·dVout/dt) through two 16u/0.45u enables, one for each edge. The rise's enable is pulled on by a PMOS follower on up_gate, so the hold engages only once the pull-up carries a few hundred uA, and the fall's by an NMOS sense on down_gate. Each enable's gate is let go by a diode that recharges a cap_cmim (1 pF on the rise, 0.5 pF on the fall), so the hold stays on for a few hundred ns to about 1 us after its driver lets go. Without that hang the first stage wound miller 46 mV off rest while the ladder still discharged through the near end, and the far end passed the level by 2.4 mV at ss_hot (the failure note "A fall hold that lets go with the pull-down leaves the far end below the level"). At rest both enables are off and the hold costs only its 0.76 uA replica branch.
+The Miller capacitor sets the speed of every large step, because its charge Cc·dV must pass through a first stage that gives at most the tail current. Cc is therefore small (5 pF of cap_cmim, four 29u squares) with a 51 kohm rppd nulling resistor on the 100 pF output pole. On either edge the output moves much faster than I/Cc, so without help Cc drags stage1 away from rest: on a rise M10 fights the pull-up, and on a fall M10 is still overdriven when the near end arrives and the far end passes the level. A Miller hold in the charge comparator returns Cc's charge on both edges. It is a transconductor whose output is the node between Rz and Cc (miller) and whose reference is a replica of M10 at its rest current density, with a 20u/1u pair. Its tail comes from an 80u/1u current limit on pbias (17 to 23 uA over the five corners, schematic, while designing, the first stage's current plus Cc·dVout/dt) through two 16u/0.45u enables, one for each edge. The rise's enable is pulled on by a PMOS follower on up_gate, so the hold engages only once the pull-up carries a few hundred uA, and the fall's by an NMOS sense on down_gate. Each enable's gate is let go by a diode that recharges a cap_cmim (1 pF on the rise, 0.5 pF on the fall), so the hold stays on for a few hundred ns to about 1 us after its driver lets go. Without that hang the first stage wound miller 46 mV off rest at tt while the ladder still discharged through the near end, and the far end passed the level by 2.36 mV at ss_hot (settle bench, schematic, while designing, in the failure note "A fall hold that lets go with the pull-down leaves the far end below the level"). At rest both enables are off and the hold costs only its 0.76 uA replica branch.
 
 Both drivers carry an rppd in their source (500 ohm under the 18u pull-up, 1 kohm under the 2u pull-down). Without M10 fighting the pull-up, the drivers, the first 100 ohm of the ladder and the comparator nodes formed a loop that rang at the fast corners, and the degeneration damps it. The two dead bands differ on purpose. The charge comparator's dI is 10% of kI/2 (trip 7.5 mV at tt, 6.4 sigma of its spread from zero), because the end of a rise is closed by M9's 19 uA and the pull-up's proportional tail, and every mV of dead band costs column charge. The discharge comparator's dI is 33% (trip 28 mV), so that a pull-up overshoot never reaches the pull-down. The notes in doc/failures give the attempts that led here.
 
@@ -35,7 +35,7 @@ column_buffer_high is the same amplifier with every device type and both rails s
 
 Both comparators watch the inn branch through PMOS copies on the gate of the load diode. The discharge comparator sets its copy (7.65u/4u, k = 0.51) against an NMOS reference of 11 units, k(I/2 + dI) with dI of about 8%, so it trips 7.9 mV below the input at tt (mean of 40 samples, sigma 1.44 mV, 5.5 sigma from zero, `make trips`, schematic). Its gate node carries an NMOS diode, which makes the pull-down's current (40u/1.2u over 170 ohm) proportional to the copy's excess. The lower channel's first integrating node relay-oscillated into a lumped load (the failure note "An integrating pull-down gate oscillates into a lumped load"). The charge comparator sets a 7.5u/4u copy against 8 units, so its pull-up (5u/0.45u over 1 kohm) trips only after the copy falls by 20%, and a pull-down undershoot never reaches it. Each driver is locked off while the other conducts.
 
-The discharge comparator holds the Miller hold, which acts on both edges with the 7u/0.5u replica of M10p as its reference. On the fall (the slow edge) an NMOS enable of 14u/1u on down_gate, in series with a 60u/1u limit on nbias, feeds a 10u/1u pair while the pull-down conducts. The discharge trip sits near zero so that this hold lets go close to the level. On the rise (the fast edge) a second pair (14u against 10u, so it holds miller about 30 mV above the replica, near M10p's rest gate voltage at the top of the range) takes its tail from a 40u/1u enable under the same limit. That enable is set only while up_gate is below about 0.8 V, which a full-scale rise reaches (0.36 to 0.51 V) and a slow ramp does not (1.7 V or more), and it is then kept through a switch on the hold's own mirror node for as long as the pull-up conducts. A hold enabled straight from up_gate held a rising ramp on the pull-up (the failure note "A hold enabled by the pull-up holds a rising ramp on the pull-up"). No device of the rise's hold carries current at rest.
+The discharge comparator holds the Miller hold, which acts on both edges with the 7u/0.5u replica of M10p as its reference. On the fall (the slow edge) an NMOS enable of 14u/1u on down_gate, in series with a 60u/1u limit on nbias, feeds a 10u/1u pair while the pull-down conducts. The discharge trip sits near zero so that this hold lets go close to the level. On the rise (the fast edge) a second pair (14u against 10u, so it holds miller 28 to 31 mV above the replica in the hold bench's operating point, schematic, near M10p's rest gate voltage at the top of the range) takes its tail from a 40u/1u enable under the same limit. That enable is set only while up_gate is below about 0.8 V, which a full-scale rise reaches (0.36 to 0.51 V) and a slow ramp does not (1.7 V or more, settle and ramp benches, schematic, while designing), and it is then kept through a switch on the hold's own mirror node for as long as the pull-up conducts. A hold enabled straight from up_gate held a rising ramp on the pull-up (the failure note "A hold enabled by the pull-up holds a rising ramp on the pull-up"). No device of the rise's hold carries current at rest.
 
 ```
  in --[20 kohm DAC]--> inp +-----------------+ stage1 +-------------------+ out
@@ -129,15 +129,15 @@ Both channels end SIGNOFF PASS, the lower on its extracted core and the upper on
 
 In the upper channel ramp_tracking (2.06 mV at ff_hot) and the fall's far end, which passes the level by up to 1.77 mV at ss_hot (printed with no row), leave the least margin. The upper settle bench at tt gives peaks of 1.29 mA in M10p and 0.33 mA in the pull-up on the rise and 1.02 mA in the pull-down on the fall. The upper channel draws 4.3 uA more than the lower at rest, because its tail is 40 units against 30. A tail of 30 units with references of 6 and 9 units missed the typical fall aim (the failure note "The upper tail at 30 units misses the typical fall aim").
 
-The nine crossings of `make crossings` and the 40-sample trip sweeps of `make trips` run for both channels outside CI. Their tables, with the runs that made them, are `doc/crossings.md` and `doc/trips.md`. Every row holds at every crossing in both channels, the lower on its extracted core and the upper on its schematic. In the lower channel the slowest rise is 3.03 us (fs, 85 C) and the largest fast-edge excursion 0.59 mV (ff at 3.0 V, 85 C). In the upper channel the slowest fall is 3.04 us (sf, 85 C), and at the slow hot crossing with bcs passives it is 3.03 us, against 3.90 us before the relief and the design's 4.0 us aim. The inn device keeps at least 0.224 V of Vds at fs, -20 C. The narrow trips sit 6.4 sigma (lower pull-up, 7.46 mV above the input, sigma 1.17 mV) and 5.5 sigma (upper pull-down, 7.88 mV below it, sigma 1.44 mV) from zero at tt. The wide trips are the lower pull-down's, 28.3 mV below the input, and the upper pull-up's, 20.0 mV above it, and the dead band stays open in all 40 samples at tt and at ff_hot in both channels.
+The nine crossings of `make crossings` and the 40-sample trip sweeps of `make trips` run for both channels outside CI. Their tables, with the runs that made them, are `doc/crossings.md` and `doc/trips.md`. Every row holds at every crossing in both channels, the lower on its extracted core and the upper on its schematic. In the lower channel the slowest rise is 3.03 us (fs, 85 C) and the largest fast-edge excursion 0.59 mV (ff at 3.0 V, 85 C). In the upper channel the slowest fall is 3.04 us (sf, 85 C), and at the slow hot crossing with bcs passives it is 3.03 us, against 3.90 us before the relief (`make crossings`, schematic, previous revision) and the design's 4.0 us aim. The inn device keeps at least 0.224 V of Vds at fs, -20 C. The narrow trips sit 6.4 sigma (lower pull-up, 7.46 mV above the input, sigma 1.17 mV) and 5.5 sigma (upper pull-down, 7.88 mV below it, sigma 1.44 mV) from zero at tt. The wide trips are the lower pull-down's, 28.3 mV below the input, and the upper pull-up's, 20.0 mV above it, and the dead band stays open in all 40 samples at tt and at ff_hot in both channels.
 
 ## Model
 
 `model/` is a Python model of a channel, built at each corner from block simulations of that channel's core (the extracted lower core, the upper channel's schematic). The channel's polarity is a parameter, and the equations are the same for both. The model bench (`benches/model_bench.py`, a command bench of the sign-off run) holds stage1 and out open loop and sweeps the input, which gives the first stage's tail current I and gm1 and both trips. With each comparator node held in turn it sweeps the node's net current against its voltage and the error, the driver's current against the node and out, and the node's capacitance at 100 MHz. It sweeps each of the hold's enables from rest towards full and back, with the hold's current against the enable's share and miller, and steps the error past each trip and back after 1.5 us with the node recorded. It then sweeps stage1 against out for M10 and M9, and takes Cc, Rz, C1 and the other node capacitances from small-signal runs, the systematic offset from a closed-loop sweep and the noise density from a .noise run. The pair's and load's areas come from the netlist and the mismatch coefficients from the kit's model files. All of it goes into one parameter file in the run folder.
 
-The model's states are stage1, miller, out, the ten nodes of the column, the two comparator nodes, the share of the pair's current that each comparator senses, and the two enables of the hold. The first stage drives -I tanh(gm1 e / I) into C1 at stage1, Rz joins stage1 to miller and Cc joins miller to out, and M10, M9 and the drivers follow their block tables. Each comparator node is a capacitor charged by the net current of the devices on it (the copy against the reference, and on a proportional node its diode), with the error sensed through the load mirror's lag, so one equation serves an integrating node and a proportional one. Each enable follows its own node: the rise's the up node and the fall's the down node. It opens the share of the hold's tail that its node's sweep gives (on the way back for the upper rise, whose keep switch holds it), through a lag on the way in and as a diode recharging its gate's capacitor on the way out, ds/dt = -(s - S) s / t_hang, so the hold's current decays as 1/t once its driver has let go. The lag and t_hang come from the recorded block step. The offset sigma is the Pelgrom sum over the pair and the load mirror, and the noise is the .noise density integrated from 1 Hz to 1 MHz. Three forms that lost are in the failure notes "The model's hold followed the pull-up's error, not its own enable", "A node capacitance fitted to the block step lets the comparators go late" and "An enable fitted on the model's own node carries the node's error". One constant is not taken from a block simulation: the upper rise's keep switch counts as closed once the hold carries 10% of its tail, and the upper figures move by less than 1.5 points between 3% and 50%.
+The model's states are stage1, miller, out, the ten nodes of the column, the two comparator nodes, the share of the pair's current that each comparator senses, and the two enables of the hold. The first stage drives -I tanh(gm1 e / I) into C1 at stage1, Rz joins stage1 to miller and Cc joins miller to out, and M10, M9 and the drivers follow their block tables. Each comparator node is a capacitor charged by the net current of the devices on it (the copy against the reference, and on a proportional node its diode), with the error sensed through the load mirror's lag, so one equation serves an integrating node and a proportional one. Each enable follows its own node: the rise's the up node and the fall's the down node. It opens the share of the hold's tail that its node's sweep gives (on the way back for the upper rise, whose keep switch holds it), through a lag on the way in and as a diode recharging its gate's capacitor on the way out, ds/dt = -(s - S) s / t_hang, so the hold's current decays as 1/t once its driver has let go. The lag and t_hang come from the recorded block step. The offset sigma is the Pelgrom sum over the pair and the load mirror, and the noise is the .noise density integrated from 1 Hz to 1 MHz. Three forms that lost are in the failure notes "The model's hold followed the pull-up's error, not its own enable", "A node capacitance fitted to the block step lets the comparators go late" and "An enable fitted on the model's own node carries the node's error". One constant is not taken from a block simulation: the upper rise's keep switch counts as closed once the hold carries 10% of its tail, and the upper figures moved by less than 1.5 points between 3% and 50% (model bench on the schematic, while designing).
 
-The bench runs the settle bench's own deck on the transistors, then the model on the same stimulus and on 256 gray levels from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) at a 10.225 us line time. In the lower channel's sign-off run of the results table (extracted) the model's rise is within 2.20% of the transistors' at every corner (worst ss_cold), the fall within 3.26% (ss_hot), and the worst gray-level error with the static offset taken out is 0.116 mV (ss_hot). In the upper channel's (schematic) the rise is within 2.75% (ss_cold) and the fall within 6.42% (ff_hot), with a gray-level error of at most 0.038 mV. The model runs slightly slow on every edge. The model's offset sigma counts the pair and the load mirror only, so it reads below the 40-sample offset bench. The whole bench took 48 to 83 s a corner while the model was designed, three corners at a time.
+The bench runs the settle bench's own deck on the transistors, then the model on the same stimulus and on 256 gray levels from a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) at a 10.225 us line time. In the lower channel's sign-off run of the results table (extracted) the model's rise is within 2.20% of the transistors' at every corner (worst ss_cold), the fall within 3.26% (ss_hot), and the worst gray-level error with the static offset taken out is 0.116 mV (ss_hot). In the upper channel's (schematic) the rise is within 2.75% (ss_cold) and the fall within 6.42% (ff_hot), with a gray-level error of at most 0.038 mV. The model runs slightly slow on every edge. The model's offset sigma counts the pair and the load mirror only, so it reads below the 40-sample offset bench. The whole bench took 48 to 83 s a corner while the model was designed, on the schematic, three corners at a time.
 
 `--polarity high` runs the bench on the upper channel, with its block decks in `benches/high/model/` and its settle deck in `benches/high/`. Those decks write every voltage as vdd less the node's and every current the other way, so the model runs the upper channel in the lower channel's frame, where the upper pull-down (the driver of its slow edge) takes the pull-up's place.
 

@@ -90,11 +90,11 @@ At rest both comparators are off and the channel is a plain two-stage Miller amp
 
 When the DAC steps up, inp moves within a few ns and leaves inn behind. Each comparator compares a copy of the inn branch current of the pair against a PMOS reference of k(I/2 ± dI). Once inp is more than 7.5 mV above inn (at tt), the charge comparator's node (up_gate) falls and pulls the gate of the auxiliary pull-up down directly. A long PMOS diode on up_gate makes the node proportional, so the pull-up's current follows the copy's excess over the reference and tapers as the error closes instead of switching. In Figure 2 the pull-up passes 10 uA 50 ns after the edge and carries about 0.73 mA for most of the first microsecond at tt. While it conducts, a lock-out device in the charge comparator holds the pull-down off. The near end approaches the input from below and passes it by less than 2 mV.
 
-Without help, Cc would spoil this. The output moves much faster than the first stage's current over Cc allows, so Cc would drag stage1 with it and M10 would sink most of the pull-up's current. The Miller hold prevents that. It is a transconductor whose output is miller and whose reference is a replica of M10 at rest, with its tail (17 to 23 uA over the corners) taken from a current limit on pbias. On a rise a PMOS follower on up_gate turns its enable on once the pull-up carries a few hundred uA, and the hold sinks Cc's current while the first stage's current flows in its tail, so miller stays at its rest value. In the sign-off run stage1 rises at most 2.4 mV above rest after the trip (ss_hot) and M10 takes at most 0.0009 nC above its rest current on a rise. The enable's gate is let go by a diode that recharges 1 pF, so the hold stays on for about 1 us after the pull-up lets go, while the far end closes the last of the dead band. At rest both enables are off and the hold costs only its 0.76 uA replica branch.
+Without help, Cc would spoil this. The output moves much faster than the first stage's current over Cc allows, so Cc would drag stage1 with it and M10 would sink most of the pull-up's current. The Miller hold prevents that. It is a transconductor whose output is miller and whose reference is a replica of M10 at rest, with its tail (17 to 23 uA over the corners, schematic, while designing) taken from a current limit on pbias. On a rise a PMOS follower on up_gate turns its enable on once the pull-up carries a few hundred uA, and the hold sinks Cc's current while the first stage's current flows in its tail, so miller stays at its rest value. In the sign-off run stage1 rises at most 2.4 mV above rest after the trip (ss_hot) and M10 takes at most 0.0009 nC above its rest current on a rise. The enable's gate is let go by a diode that recharges 1 pF, so the hold stays on for about 1 us after the pull-up lets go, while the far end closes the last of the dead band. At rest both enables are off and the hold costs only its 0.76 uA replica branch.
 
 The far end lags the near end by the column's own RC, so the pull-up is not done when the near end arrives. Its current tapers from 0.73 mA to zero over the next microsecond as the far end catches up, and it is off by about 2.3 us after the edge (Figure 2, tt). The far end is within 2.6 mV at 2.83 us at tt, 1.44 times an ideal source's 1.964 us into the same column (sign-off run). The charge comparator's dead band is kept narrow (dI is 10% of kI/2) for this reason, because whatever is left of it is closed by M9's 19 uA and the pull-up's proportional tail.
 
-A fall works the other way round. The discharge comparator trips 28.3 mV below the input and turns on its pull-down, but M10 itself sinks hard, peaking at 2.6 mA at the start of the fall at tt, and it carries the edge. The pull-down peaks at 0.33 mA. The same Miller hold, enabled through an NMOS sense on the pull-down's node, sources Cc's current into miller, so stage1 is near rest when the near end arrives and M10 does not drive the column past the level. Its enable hangs on a few hundred ns after the pull-down lets go (0.5 pF on a diode), because the first stage would otherwise wind miller up while the ladder still discharges through the near end. The far end settles in 2.43 us at tt and passes the level by at most 0.55 mV (ss_hot, fast_edge_excursion), against 4.0 mV before the hold acted on the fall.
+A fall works the other way round. The discharge comparator trips 28.3 mV below the input and turns on its pull-down, but M10 itself sinks hard, peaking at 2.6 mA at the start of the fall at tt, and it carries the edge. The pull-down peaks at 0.33 mA. The same Miller hold, enabled through an NMOS sense on the pull-down's node, sources Cc's current into miller, so stage1 is near rest when the near end arrives and M10 does not drive the column past the level. Its enable hangs on a few hundred ns after the pull-down lets go (0.5 pF on a diode), because the first stage would otherwise wind miller up while the ladder still discharges through the near end. The far end settles in 2.43 us at tt and passes the level by at most 0.55 mV (ss_hot, fast_edge_excursion), against 4.0 mV before the hold acted on the fall (settle bench, extracted, sign-off run of the previous revision).
 
 ![near and far end on a full-scale rise and fall](plots/waves.png)
 
@@ -206,6 +206,6 @@ Every row is met except the stretch rows, which gate nothing. The channel's figu
 
 ## How it differs from column_buffer_low
 
-The rise is M10p's, and it is the fast edge. The first stage can pull stage1 down only at its tail current over Cc, so the Miller hold acts on the rise as well: its enable is set only while the pull-up's node is below about 0.8 V, which a full-scale rise reaches and a slow ramp does not, and it is then kept through a switch on the hold's own mirror for as long as the pull-up conducts. Its own pair holds miller about 30 mV above the replica, near M10p's rest gate voltage at the top of the range, so stage1 is near rest when the near end arrives. The rise settles in 2.58 us at tt (sign-off run, schematic), and its far end passes the level by at most 0.75 mV (ss_hot), against 7.2 mV before the hold acted on the rise. The tail stays at 40 units (10 uA) against the lower channel's 30, because at 30 units the fall missed its 3.0 us aim at tt.
+The rise is M10p's, and it is the fast edge. The first stage can pull stage1 down only at its tail current over Cc, so the Miller hold acts on the rise as well: its enable is set only while the pull-up's node is below about 0.8 V, which a full-scale rise reaches and a slow ramp does not, and it is then kept through a switch on the hold's own mirror for as long as the pull-up conducts. Its own pair holds miller 28 to 31 mV above the replica (hold bench operating point, schematic), near M10p's rest gate voltage at the top of the range, so stage1 is near rest when the near end arrives. The rise settles in 2.58 us at tt (sign-off run, schematic), and its far end passes the level by at most 0.75 mV (ss_hot), against 7.2 mV before the hold acted on the rise (settle bench, schematic, sign-off run of the previous revision). The tail stays at 40 units (10 uA) against the lower channel's 30, because at 30 units the fall took 3.12 us at tt against its 3.0 us aim (settle bench, schematic, while designing, in the failure note "The upper tail at 30 units misses the typical fall aim").
 
-The fall is the slow edge. The pull-down trips 7.9 mV below the input at tt (sigma 1.44 mV, 5.5 sigma from zero, `make trips`, schematic), and its gate node carries a diode, so its current follows the error in proportion instead of integrating it. That keeps the driver's own loop stable into a lumped load as well as into the column (ramp_tracking, 2.06 mV at worst). While the pull-down conducts, the Miller hold holds miller at the rest gate voltage of M10p, and stage1 moves by at most 3.9 mV below rest after the trip. The trip sits near zero so that the hold lets go close to the level. The fall settles in 2.90 us at tt and 3.07 us at ss_hot, and in 3.03 us at the slow hot crossing with bcs passives, which took 3.90 us before.
+The fall is the slow edge. The pull-down trips 7.9 mV below the input at tt (sigma 1.44 mV, 5.5 sigma from zero, `make trips`, schematic), and its gate node carries a diode, so its current follows the error in proportion instead of integrating it. That keeps the driver's own loop stable into a lumped load as well as into the column (ramp_tracking, 2.06 mV at worst). While the pull-down conducts, the Miller hold holds miller at the rest gate voltage of M10p, and stage1 moves by at most 3.9 mV below rest after the trip. The trip sits near zero so that the hold lets go close to the level. The fall settles in 2.90 us at tt and 3.07 us at ss_hot, and in 3.03 us at the slow hot crossing with bcs passives (`make crossings`, schematic, this revision), which took 3.90 us at the previous revision.
