@@ -249,6 +249,12 @@ the upper channel. Runs that belong to later work are marked
        extracted), upper at most 2.06 mV (ff_hot, schematic); copies of the
        ramp deck at 150 to 470 pF ripple up to 37 mV (lower) and 7.6 mV
        (upper) at ff_hot, listed as load_range in signoff/pending
+   * - The upper ramp figure holds for two periods only
+     - Continuing, the rise hold's enable node climbs and rising ramps into
+       680 pF lumped fail 2.6 mV.
+     - minor
+     - Documents state the condition.
+     - ramp deck copy, eight periods, tt and ff_hot, schematic
    * - The fast edge ends with its output device still over-driven
      - Full-scale step into the column: stage1 stands 90 to 130 mV (lower
        fall) and 190 to 250 mV (upper rise) from rest when the near end

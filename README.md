@@ -122,12 +122,12 @@ Each figure is the worst over the five corners of the specification (tt, ss_cold
 | cross_conduction | at most 1% | 0.18%, ff_hot, extracted | 0.17%, ff_hot, schematic |
 | inn_headroom | at least 0.15 V | not held (the lower pair's headroom is the offset bench's pair_vsd_v) | 0.27 V, ss_cold, schematic |
 | hold_phase_margin | at least 45 deg | 77.5 deg, ff_cold, schematic leaves | 85.4 deg, ff_cold, schematic |
-| ramp_tracking | at most 2.6 mV | 2.45 mV, ff_hot, extracted | 2.06 mV, ff_hot, schematic |
+| ramp_tracking | at most 2.6 mV | 2.45 mV, ff_hot, extracted | 2.06 mV, ff_hot, schematic, the ramp bench's second period; rising ramps into 680 pF lumped fail on a continuing triangle |
 | model_fall_agreement | at most 15% | 3.26%, ss_hot, model against extracted | 6.42%, ff_hot, model against schematic |
 
 Both channels end SIGNOFF PASS, the lower on its extracted core and the upper on its schematic. The stretch rows that they miss gate nothing, and they are listed with every item not built yet in `signoff/pending`, which CI prints. The lower channel's rise at tt is 1.44 times an ideal source's 1.964 us into the same ladder (goal rise_over_ideal of the same run). The configuration of the drawn core, `signoff run signoff/buffer_core.toml`, passes with zero DRC errors in the kit's KLayout deck, an LVS match and a lumped phase margin of the core alone of at least 56.4 deg (ss_cold), extracted. In the lower channel ramp_tracking has the least margin, 2.45 mV at ff_hot into 680 pF lumped, where up_gate's wire load matters (the failure note "Wire on up_gate costs the rising ramp into 680 pF"). The settle bench at tt gives peaks of 0.73 mA in the pull-up and 0.33 mA in the pull-down, and M10 peaks at 2.6 mA on the fall. The slow edge's far end passes the level by at most 1.15 mV (the rise at ss_cold), a figure the settle bench prints with no row. The quiescent bench gives 1.256 uA in the reference diode and 18.95 uA in M10 at rest.
 
-In the upper channel ramp_tracking (2.06 mV at ff_hot) and the fall's far end, which passes the level by up to 1.77 mV at ss_hot (printed with no row), leave the least margin. The upper settle bench at tt gives peaks of 1.29 mA in M10p and 0.33 mA in the pull-up on the rise and 1.02 mA in the pull-down on the fall. The upper channel draws 4.3 uA more than the lower at rest, because its tail is 40 units against 30. A tail of 30 units with references of 6 and 9 units missed the typical fall aim (the failure note "The upper tail at 30 units misses the typical fall aim").
+In the upper channel ramp_tracking (2.06 mV at ff_hot, over the ramp bench's second period only) and the fall's far end, which passes the level by up to 1.77 mV at ss_hot (printed with no row), leave the least margin. On a triangle that runs past its second period, the rising ramps into 680 pF lumped fail the 2.6 mV budget. The upper settle bench at tt gives peaks of 1.29 mA in M10p and 0.33 mA in the pull-up on the rise and 1.02 mA in the pull-down on the fall. The upper channel draws 4.3 uA more than the lower at rest, because its tail is 40 units against 30. A tail of 30 units with references of 6 and 9 units missed the typical fall aim (the failure note "The upper tail at 30 units misses the typical fall aim").
 
 The nine crossings of `make crossings` and the 40-sample trip sweeps of `make trips` run for both channels outside CI. Their tables, with the runs that made them, are `doc/crossings.md` and `doc/trips.md`. Every row holds at every crossing in both channels, the lower on its extracted core and the upper on its schematic. In the lower channel the slowest rise is 3.03 us (fs, 85 C) and the largest fast-edge excursion 0.59 mV (ff at 3.0 V, 85 C). In the upper channel the slowest fall is 3.04 us (sf, 85 C), and at the slow hot crossing with bcs passives it is 3.03 us, against 3.90 us before the relief (`make crossings`, schematic, previous revision) and the design's 4.0 us aim. The inn device keeps at least 0.224 V of Vds at fs, -20 C. The narrow trips sit 6.4 sigma (lower pull-up, 7.46 mV above the input, sigma 1.17 mV) and 5.5 sigma (upper pull-down, 7.88 mV below it, sigma 1.44 mV) from zero at tt. The wide trips are the lower pull-down's, 28.3 mV below the input, and the upper pull-up's, 20.0 mV above it, and the dead band stays open in all 40 samples at tt and at ff_hot in both channels.
 

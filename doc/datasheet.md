@@ -164,7 +164,7 @@ column_buffer_high is the upper-half channel of the same source driver. It takes
 | temperature | -20 to 85 C |
 | reference | 1 uA source from vdd into iref with 10 Mohm from vdd to iref |
 | input | vdd - 1.5 V to vdd - 0.2 V through the DAC's 20 kohm source resistance, 10 ns edges (1.5 to 2.8 V at 3.0 V, 2.1 to 3.4 V at 3.6 V) |
-| load | the column as for column_buffer_low; of lumped loads only 100 pF and 680 pF are held (ramp_tracking), and the driver loops ring into lumped loads in between (signoff/pending, load_range) |
+| load | the column as for column_buffer_low; of lumped loads only 100 pF is held, and 680 pF only for the first two periods of a ramp, because a rising ramp that continues into it fails ramp_tracking; the driver loops ring into lumped loads in between (signoff/pending, load_range) |
 | line rate | 97.8 kHz |
 
 The corners are those of column_buffer_low.
@@ -197,7 +197,7 @@ Every figure below is from the sign-off run `signoff run signoff/column_buffer_h
 | cross_conduction (budget) | charge through the opposite driver over a line's 680 pF times its step | at most 1% | 0.17% | ff_hot | schematic |
 | inn_headroom (budget) | Vds of the inn device with the input at vdd - 0.2 V | at least 0.15 V | 0.27 V | ss_cold | schematic |
 | hold_phase_margin (budget) | Miller hold's loop margin while either edge enables it | at least 45 deg | 85.4 deg | ff_cold | schematic |
-| ramp_tracking (budget) | out - in peak-to-peak on a 100 kHz triangle into 100 pF, 680 pF and the column | at most 2.6 mV | 2.06 mV | ff_hot | schematic |
+| ramp_tracking (budget) | out - in peak-to-peak on a 100 kHz triangle into 100 pF, 680 pF and the column, the ramp bench's second period after 20 us at rest | at most 2.6 mV | 2.06 mV; on a triangle that continues, the rising ramps into 680 pF lumped fail | ff_hot | schematic |
 | model_fall_agreement (budget) | model against transistors, fall time | at most 15% | 6.42% | ff_hot | model against schematic |
 | fast_edge_excursion (budget) | far end past the final level after a full-scale rise | at most 1.3 mV | 0.75 mV | ss_hot | schematic |
 | opposite_driver_rise, opposite_driver_fall (budget) | peak of the pull-down on a rise, of the pull-up on a fall | at most 1 uA | 0.050 uA, 0.023 uA | ff_cold | schematic |
@@ -208,4 +208,4 @@ Every row is met except the stretch rows, which gate nothing. The channel's figu
 
 The rise is M10p's, and it is the fast edge. The first stage can pull stage1 down only at its tail current over Cc, so the Miller hold acts on the rise as well: its enable is set only while the pull-up's node is below about 0.8 V, which a full-scale rise reaches and a slow ramp does not, and it is then kept through a switch on the hold's own mirror for as long as the pull-up conducts. Its own pair holds miller 28 to 31 mV above the replica (hold bench operating point, schematic), near M10p's rest gate voltage at the top of the range, so stage1 is near rest when the near end arrives. The rise settles in 2.58 us at tt (sign-off run, schematic), and its far end passes the level by at most 0.75 mV (ss_hot), against 7.2 mV before the hold acted on the rise (settle bench, schematic, sign-off run of the previous revision). The tail stays at 40 units (10 uA) against the lower channel's 30, because at 30 units the fall took 3.12 us at tt against its 3.0 us aim (settle bench, schematic, while designing, in the failure note "The upper tail at 30 units misses the typical fall aim").
 
-The fall is the slow edge. The pull-down trips 7.9 mV below the input at tt (sigma 1.44 mV, 5.5 sigma from zero, `make trips`, schematic), and its gate node carries a diode, so its current follows the error in proportion instead of integrating it. That keeps the driver's own loop stable into a lumped load as well as into the column (ramp_tracking, 2.06 mV at worst). While the pull-down conducts, the Miller hold holds miller at the rest gate voltage of M10p, and stage1 moves by at most 3.9 mV below rest after the trip. The trip sits near zero so that the hold lets go close to the level. The fall settles in 2.90 us at tt and 3.07 us at ss_hot, and in 3.03 us at the slow hot crossing with bcs passives (`make crossings`, schematic, this revision), which took 3.90 us at the previous revision.
+The fall is the slow edge. The pull-down trips 7.9 mV below the input at tt (sigma 1.44 mV, 5.5 sigma from zero, `make trips`, schematic), and its gate node carries a diode, so its current follows the error in proportion instead of integrating it. That keeps the driver's own loop stable into a lumped load as well as into the column (ramp_tracking, 2.06 mV on the falling ramps). While the pull-down conducts, the Miller hold holds miller at the rest gate voltage of M10p, and stage1 moves by at most 3.9 mV below rest after the trip. The trip sits near zero so that the hold lets go close to the level. The fall settles in 2.90 us at tt and 3.07 us at ss_hot, and in 3.03 us at the slow hot crossing with bcs passives (`make crossings`, schematic, this revision), which took 3.90 us at the previous revision.
