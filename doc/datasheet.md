@@ -208,4 +208,4 @@ Every row is met except the stretch rows, which gate nothing. The channel's figu
 
 The rise is M10p's, and it is the fast edge. The first stage can pull stage1 down only at its tail current over Cc, so the Miller hold acts on the rise as well: its enable is set only while the pull-up's node is below about 0.8 V, which a full-scale rise reaches and a slow ramp does not, and it is then kept through a switch on the hold's own mirror for as long as the pull-up conducts. Its own pair holds miller 28 to 31 mV above the replica (hold bench operating point, schematic), near M10p's rest gate voltage at the top of the range, so stage1 is near rest when the near end arrives. The rise settles in 2.58 us at tt (sign-off run, schematic), and its far end passes the level by at most 0.75 mV (ss_hot), against 7.2 mV before the hold acted on the rise (settle bench, schematic, sign-off run of the previous revision). The tail stays at 40 units (10 uA) against the lower channel's 30, because at 30 units the fall took 3.12 us at tt against its 3.0 us aim (settle bench, schematic, while designing, in the failure note "The upper tail at 30 units misses the typical fall aim").
 
-The fall is the slow edge. The pull-down trips 7.9 mV below the input at tt (sigma 1.44 mV, 5.5 sigma from zero, `make trips`, schematic), and its gate node carries a diode, so its current follows the error in proportion instead of integrating it. That keeps the driver's own loop stable into a lumped load as well as into the column (ramp_tracking, 2.06 mV on the falling ramps). While the pull-down conducts, the Miller hold holds miller at the rest gate voltage of M10p, and stage1 moves by at most 3.9 mV below rest after the trip. The trip sits near zero so that the hold lets go close to the level. The fall settles in 2.90 us at tt and 3.07 us at ss_hot, and in 3.03 us at the slow hot crossing with bcs passives (`make crossings`, schematic, this revision), which took 3.90 us at the previous revision.
+The fall is the slow edge. The pull-down trips 7.9 mV below the input at tt (sigma 1.44 mV, 5.5 sigma from zero, `make trips`, schematic), and its gate node carries a diode, so its current follows the error in proportion instead of integrating it. That keeps the driver's own loop stable into a lumped load as well as into the column (ramp_tracking, 2.06 mV on the falling ramps at ff_hot, sign-off run, schematic). While the pull-down conducts, the Miller hold holds miller at the rest gate voltage of M10p, and stage1 moves by at most 3.9 mV below rest after the trip. The trip sits near zero so that the hold lets go close to the level. The fall settles in 2.90 us at tt and 3.07 us at ss_hot, and in 3.03 us at the slow hot crossing with bcs passives (`make crossings`, schematic, this revision), which took 3.90 us at the previous revision.
